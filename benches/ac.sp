@@ -1,0 +1,42 @@
+ac: gain, bandwidth and phase error of the whole circuit
+.include ../ip/speedbalun.spice
+.include harness.spice
+VDD VDD 0 {vdd}
+VIN INS 0 {vref} ac 1
+XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+
+.control
+set num_threads=1
+op
+
+* alive check
+let bias_ua = 1e6*abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let cell_ua = 1e6*abs(@m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
+echo "bias_ua = $&bias_ua"
+echo "cell_ua = $&cell_ua"
+echo "cm_error_mv = $&cm_error_mv"
+let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 100) & (cell_ua lt 400) & (abs(cm_error_mv) lt 50)
+
+if alive
+  ac dec 50 100k 10g
+  let differential = v(outp) - v(outn)
+  let gain = db(differential/v(ins))
+  meas ac gain_db find gain at=1e6
+  let low = gain_db - 3
+  meas ac bandwidth when gain=low fall=1
+  * departure from 180 degrees, positive when outp leads outn by more than 180
+  let split = 180/pi*(cph(v(outp)) - cph(v(outn))) - 180
+  let wrapped = split - 360*floor((split + 180)/360)
+  meas ac phase_signed find wrapped at=20e6
+  let bw_mhz = bandwidth/1e6
+  let phase_abs = abs(phase_signed)
+  echo "gain_db = $&gain_db"
+  echo "bw_mhz = $&bw_mhz"
+  echo "phase_err_deg = $&phase_abs"
+  echo "phase_err_signed_deg = $&phase_signed"
+else
+  echo "no figure: the circuit is not alive"
+end
+.endc
+.end

@@ -1,0 +1,79 @@
+cmloop: phase margins of the common-mode loop (FB to VCMX) and of the VB loop (driver to replica gate)
+.include ../ip/speedbalun.spice
+.include open_loops.spice
+.include harness.spice
+VDD VDD 0 {vdd}
+VIN INS 0 {vref}
+XDUT VDD 0 IN REF VCM OUTP OUTN FB VCMX VBD VBR speedbalun_open
+* middlebrook's double injection: a voltage run, then a current run
+VPCM VCMX FB dc 0 ac 0
+IPCM 0 VCMX dc 0 ac 0
+VPVB VBR VBD dc 0 ac 0
+IPVB 0 VBR dc 0 ac 0
+
+.control
+set num_threads=1
+op
+
+* alive check
+let bias_ua = 1e6*abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let cell_ua = 1e6*abs(@m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
+echo "bias_ua = $&bias_ua"
+echo "cell_ua = $&cell_ua"
+echo "cm_error_mv = $&cm_error_mv"
+let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 100) & (cell_ua lt 400) & (abs(cm_error_mv) lt 50)
+
+if alive
+  * four runs: voltage and current injection in each loop
+  alter @vpcm[acmag] = 1
+  ac dec 50 1k 10g
+  let voltage_gain = -v(fb)/v(vcmx)
+  alter @vpcm[acmag] = 0
+  alter @ipcm[acmag] = 1
+  ac dec 50 1k 10g
+  let current_gain = i(vpcm)/(1 - i(vpcm))
+  alter @ipcm[acmag] = 0
+  alter @vpvb[acmag] = 1
+  ac dec 50 1k 10g
+  let voltage_gain = -v(vbd)/v(vbr)
+  alter @vpvb[acmag] = 0
+  alter @ipvb[acmag] = 1
+  ac dec 50 1k 10g
+  let current_gain = i(vpvb)/(1 - i(vpvb))
+  let cm_loop = (ac1.voltage_gain*ac2.current_gain - 1)/(ac1.voltage_gain + ac2.current_gain + 2)
+  let vb_loop = (ac3.voltage_gain*current_gain - 1)/(ac3.voltage_gain + current_gain + 2)
+
+  let cm_db = db(cm_loop)
+  let cm_phase = 180/pi*cph(cm_loop)
+  meas ac cm_low_phase find cm_phase at=1k
+  meas ac cm_crossover when cm_db=0 fall=1
+  meas ac cm_crossing_phase find cm_phase at=cm_crossover
+  let vb_db = db(vb_loop)
+  let vb_phase = 180/pi*cph(vb_loop)
+  meas ac vb_low_phase find vb_phase at=1k
+  meas ac vb_crossover when vb_db=0 fall=1
+  meas ac vb_crossing_phase find vb_phase at=vb_crossover
+
+  * a loop whose low-frequency phase is not near zero is no negative feedback, so it gets no margin
+  if abs(cm_low_phase) lt 30
+    let pm_deg = 180 + cm_crossing_phase
+    let ugf_mhz = cm_crossover/1e6
+    echo "pm_deg = $&pm_deg"
+    echo "ugf_mhz = $&ugf_mhz"
+  else
+    echo "no figure: common-mode loop phase at low frequency is $&cm_low_phase"
+  end
+  if abs(vb_low_phase) lt 30
+    let vb_pm_deg = 180 + vb_crossing_phase
+    let vb_ugf_mhz = vb_crossover/1e6
+    echo "vb_pm_deg = $&vb_pm_deg"
+    echo "vb_ugf_mhz = $&vb_ugf_mhz"
+  else
+    echo "no figure: VB loop phase at low frequency is $&vb_low_phase"
+  end
+else
+  echo "no figure: the circuit is not alive"
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+noise: input-referred noise density at 10 MHz
+.include ../ip/speedbalun.spice
+.include harness.spice
+VDD VDD 0 {vdd}
+VIN INS 0 {vref} ac 1
+XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+
+.control
+set num_threads=1
+op
+
+* alive check
+let bias_ua = 1e6*abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let cell_ua = 1e6*abs(@m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
+echo "bias_ua = $&bias_ua"
+echo "cell_ua = $&cell_ua"
+echo "cm_error_mv = $&cm_error_mv"
+let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 100) & (cell_ua lt 400) & (abs(cm_error_mv) lt 50)
+
+if alive
+  noise v(outp,outn) vin lin 1 10meg 10meg
+  let vn_in_nv = 1e9*inoise_spectrum[0]
+  let vn_out_nv = 1e9*onoise_spectrum[0]
+  echo "vn_in_nv = $&vn_in_nv"
+  echo "vn_out_nv = $&vn_out_nv"
+else
+  echo "no figure: the circuit is not alive"
+end
+.endc
+.end

@@ -1,0 +1,17 @@
+* the top level's wiring with the common-mode loop (FB to VCMX) and the VB loop (VBD to VBR) brought out
+.subckt speedbalun_open VDD VSS IN REF VCM OUTP OUTN FB VCMX VBD VBR
+xbias VDD VSS REF NB PB NC VBD VBR sb_bias
+xcore VDD VSS IN REF VBD NB NC PB LP LN sb_core
+xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB sb_load
+xbufp VDD VSS LP OUTP NB PB sb_buf
+xbufn VDD VSS LN OUTN NB PB sb_buf
+CLP LP VSS 20f
+CLN LN VSS 20f
+COUTP OUTP VSS 15f
+COUTN OUTN VSS 15f
+CVCMX VCMX VSS 15f
+CVB VBD VSS 30f
+CNB NB VSS 40f
+CPB PB VSS 40f
+CNC NC VSS 30f
+.ends speedbalun_open

@@ -1,0 +1,39 @@
+startup: settling of the bias and of the main cell after a 10 us supply ramp
+.include ../ip/speedbalun.spice
+.include harness.spice
+VDD VDD 0 pwl(0 0 10u {vdd})
+VIN INS 0 {vref}
+XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 5n 20u 0 5n
+
+* settled values over the last microsecond, each within its window
+let bias = abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let cell = abs(@m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let common = (v(outp) + v(outn))/2 - v(vcm)
+meas tran bias_end avg bias from=19u to=20u
+meas tran cell_end avg cell from=19u to=20u
+meas tran cm_end avg common from=19u to=20u
+let bias_ua = 1e6*bias_end
+let cell_ua = 1e6*cell_end
+let cm_error_mv = 1e3*cm_end
+echo "bias_ua = $&bias_ua"
+echo "cell_ua = $&cell_ua"
+echo "cm_error_mv = $&cm_error_mv"
+let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 100) & (cell_ua lt 400) & (abs(cm_error_mv) lt 50)
+
+if alive
+  * last time either current lies more than 10 % from its settled value
+  let away = (abs(bias/bias_end - 1) gt 0.1) | (abs(cell/cell_end - 1) gt 0.1)
+  let last_away = vecmax(away*time)
+  let settle = last_away - 10u
+  let settle_us = 1e6*settle*(settle gt 0)
+  echo "settle_us = $&settle_us"
+else
+  echo "no figure: the bias or the main cell did not settle in its window"
+end
+.endc
+.end

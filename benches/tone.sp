@@ -1,0 +1,35 @@
+tone: a 20 MHz tone of 50 mV peak through the whole circuit from power-up
+.include ../ip/speedbalun.spice
+.include harness.spice
+VDD VDD 0 pwl(0 0 2u {vdd})
+VIN INS 0 sin({vref} 50m 20meg 3u)
+XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+
+.control
+set num_threads=1
+save v(in) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 0.25n 4.5u 0 0.25n
+
+* alive check over the analysed window
+let bias = abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let cell = abs(@m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let common = (v(outp) + v(outn))/2 - v(vcm)
+meas tran bias_end avg bias from=3.5u to=4.5u
+meas tran cell_end avg cell from=3.5u to=4.5u
+meas tran cm_end avg common from=3.5u to=4.5u
+let bias_ua = 1e6*bias_end
+let cell_ua = 1e6*cell_end
+let cm_error_mv = 1e3*cm_end
+echo "bias_ua = $&bias_ua"
+echo "cell_ua = $&cell_ua"
+echo "cm_error_mv = $&cm_error_mv"
+let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 100) & (cell_ua lt 400) & (abs(cm_error_mv) lt 50)
+
+* the waveform is written only for a live circuit, so a dead one gives the post script nothing to read
+if alive
+  write tone.raw v(in) v(outp) v(outn)
+else
+  echo "no figure: the circuit is not alive"
+end
+.endc
+.end

@@ -1,0 +1,52 @@
+.subckt sb_bias VDD VSS REF NB PB NC VB VBR
+
+* beta multiplier
+* 20/1 runs near the composite's gm/Id (about 20 per volt at tt), 4x wider for the log step
+XM1 G G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=51.16 ps=51.16
+XM2 PB G R VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+XRB R VSS VSS sky130_fd_pr__res_high_po w=1.41 l=26.4
+* 10/1 at 10 uA sets the pb density of 1 uA/um
+XP1 G PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* start-up
+* weak long pull-up, a few hundred nA, overpowered by the pull-down once G is up
+XU1 VDD VSS U1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
+XU2 U1 VSS U2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
+XU3 U2 VSS U3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
+XU4 U3 VSS X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
+XUD X G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XUI PB X G VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nb diode, 2 uA/um at l = 1
+XP3 NB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN3 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* nc stack, cascode at 2 uA/um over a triode foot sized for 0.25 V
+XP4 NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN4 NC NC NX VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN5 NX NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* quarter-scale replica of one sb_gm stack at ref
+XRF VDD REF RL RL sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRS RL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* gate on its own port so a bench can break the loop there
+XRN VDD VBR RS RS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
+XRP RB RL RS RS sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=5 ad=29 as=29 pd=203 ps=203
+XRB RB RG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=31.25 l=0.5 nf=1 ad=9.06 as=9.06 pd=63.08 ps=63.08
+XRH RG NC RB VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.5 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08
+XRI RG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
+
+* vb loop, one stage with vb as its high-impedance node
+* the copy takes 7/31.25 of the replica's bottom current, 7 um being the narrowest finger that copies a wide one within 2 %
+* its cascode at nc holds the copy drain at the 0.25 V of rb
+XVC VK RG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XVK VB NC VK VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* 10 uA reference for vb, a twin of the nb diode, cascoded to the drain voltage of nb consumers
+XN7 NK NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN8 PV NC NK VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* deep weak inversion and long, so the 14 uA source stays saturated with 0.15 V across it
+XP7 PV PV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=3 nf=10 ad=72.5 as=72.5 pd=505.8 ps=505.8
+XP8 VB PV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=350 l=3 nf=14 ad=101.5 as=101.5 pd=708.12 ps=708.12
+.ends sb_bias

@@ -1,0 +1,23 @@
+.include sb_bias.spice
+.include sb_core.spice
+.include sb_load.spice
+.include sb_buf.spice
+.subckt speedbalun VDD VSS IN REF VCM OUTP OUTN
+
+xbias VDD VSS REF NB PB NC VB VB sb_bias
+xcore VDD VSS IN REF VB NB NC PB LP LN sb_core
+xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX VCMX sb_load
+xbufp VDD VSS LP OUTP NB PB sb_buf
+xbufn VDD VSS LN OUTN NB PB sb_buf
+
+* wire estimates, about 0.1 fF per um
+CLP LP VSS 20f
+CLN LN VSS 20f
+COUTP OUTP VSS 15f
+COUTN OUTN VSS 15f
+CVCMX VCMX VSS 15f
+CVB VB VSS 30f
+CNB NB VSS 40f
+CPB PB VSS 40f
+CNC NC VSS 30f
+.ends speedbalun
