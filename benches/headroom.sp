@@ -2,12 +2,13 @@ headroom: operating-point margins over the input swing
 .include ../ip/speedbalun.spice
 .include harness.spice
 VDD VDD 0 {vdd}
-VIN INS 0 {vref}
+VIN SWING 0 {vref}
+VSWING INS SWING 0
 XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vcm) v(xdut.vb)
+save v(vdd) v(outp) v(outn) v(vcm) v(xdut.vb)
 + v(xdut.xcore.xmain.inl) v(xdut.xcore.xmain.s) v(xdut.xcore.xmain.b) v(xdut.xcore.xreplica.s) v(xdut.xcore.xreplica.b)
 + v(xdut.lp) v(xdut.ln) v(xdut.xcore.mlp) v(xdut.xcore.rln) v(xdut.xcore.smc) v(xdut.xcore.src)
 + v(xdut.xbufp.mid) v(xdut.xbufn.mid)
@@ -19,7 +20,7 @@ save v(outp) v(outn) v(vcm) v(xdut.vb)
 + @m.xdut.xcore.xqmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xqrc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xbufp.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbufn.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 * the input over the 50 mV peak of the transient rows
-dc vin {vref - 0.05} {vref + 0.05} 0.01
+dc vswing -0.05 0.05 0.01
 
 * alive check at the middle of the sweep
 let bias_ua = 1e6*abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id][5])
@@ -54,7 +55,7 @@ if alive
   let buffer[0] = vecmin(v(xdut.xbufp.mid) - @m.xdut.xbufp.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let buffer[1] = vecmin(v(xdut.xbufn.mid) - @m.xdut.xbufn.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let buffer_mv = 1e3*vecmin(buffer)
-  let vb_mv = 1e3*({vdd} - vecmax(v(xdut.vb)))
+  let vb_mv = 1e3*vecmin(v(vdd) - v(xdut.vb))
   echo "composite_mv = $&composite_mv"
   echo "copy_mv = $&copy_mv"
   echo "sink_mv = $&sink_mv"

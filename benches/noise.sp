@@ -20,8 +20,8 @@ let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 100) & (cell_ua lt 40
 
 if alive
   noise v(outp,outn) vin lin 1 10meg 10meg
-  let vn_in_nv = 1e9*inoise_spectrum[0]
-  let vn_out_nv = 1e9*onoise_spectrum[0]
+  let vn_in_nv = 1e9*inoise_spectrum
+  let vn_out_nv = 1e9*onoise_spectrum
   echo "vn_in_nv = $&vn_in_nv"
   echo "vn_out_nv = $&vn_out_nv"
 else

@@ -30,7 +30,7 @@ if alive
   let away = (abs(bias/bias_end - 1) gt 0.1) | (abs(cell/cell_end - 1) gt 0.1)
   let last_away = vecmax(away*time)
   let settle = last_away - 10u
-  let settle_us = 1e6*settle*(settle gt 0)
+  let settle_us = 1e6*settle*(settle gt 0) + 0
   echo "settle_us = $&settle_us"
 else
   echo "no figure: the bias or the main cell did not settle in its window"

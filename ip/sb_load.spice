@@ -1,9 +1,8 @@
-.subckt sb_load VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB load_length=4.9 zero_length=10 cap_side=22
+.subckt sb_load VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB
 
-* load resistors, about 700 ohm at load_length = 4.9
-* the gain is trimmed through load_length, so both loads must keep the same value
-XRP LP VCMX VSS sky130_fd_pr__res_high_po w=2.85 l={load_length}
-XRN LN VCMX VSS sky130_fd_pr__res_high_po w=2.85 l={load_length}
+* load resistors, about 1 kohm each, set for the gain
+XRP LP VCMX VSS sky130_fd_pr__res_high_po w=2.85 l=8.2
+XRN LN VCMX VSS sky130_fd_pr__res_high_po w=2.85 l=8.2
 
 * sense pairs, bodies at the tails in their own p-wells
 XM1P D1 OUTP TP TP sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
@@ -25,6 +24,6 @@ XMO FB D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=9 ad=13.05 as=13.05 
 XMK FB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=9 ad=13.05 as=13.05 pd=95.22 ps=95.22
 
 * miller compensation, zero resistor about 2.6 kohm, cap about 1 pF
-XRZ D2 CZ VSS sky130_fd_pr__res_high_po w=1.41 l={zero_length}
-XCC CZ FB sky130_fd_pr__cap_mim_m3_1 w={cap_side} l={cap_side}
+XRZ D2 CZ VSS sky130_fd_pr__res_high_po w=1.41 l=10
+XCC CZ FB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends sb_load
