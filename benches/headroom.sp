@@ -10,7 +10,7 @@ XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(vcm) v(xdut.vb)
 + v(xdut.xcore.xmain.inl) v(xdut.xcore.xmain.s) v(xdut.xcore.xmain.b) v(xdut.xcore.xreplica.s) v(xdut.xcore.xreplica.b)
-+ v(xdut.lp) v(xdut.ln) v(xdut.xcore.mlp) v(xdut.xcore.rln) v(xdut.xcore.smc) v(xdut.xcore.src)
++ v(xdut.lp) v(xdut.ln) v(xdut.xcore.mlp) v(xdut.xcore.rln) v(xdut.xcore.slp) v(xdut.xcore.sln) v(xdut.xcore.smc) v(xdut.xcore.src)
 + v(xdut.xbufp.mid) v(xdut.xbufn.mid)
 + @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xreplica.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -41,9 +41,9 @@ if alive
   let composite_mv = 1e3*vecmin(composite)
   * the four output copies, bottom device and cascode
   let copy = vector(6)
-  let copy[0] = vecmin(v(xdut.xcore.mlp) - @m.xdut.xcore.xmlp1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let copy[0] = vecmin(v(xdut.xcore.mlp) - v(xdut.xcore.slp) - @m.xdut.xcore.xmlp1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let copy[1] = vecmin(v(xdut.lp) - v(xdut.xcore.mlp) - @m.xdut.xcore.xmlp2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let copy[2] = vecmin(v(xdut.xcore.rln) - @m.xdut.xcore.xrln1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let copy[2] = vecmin(v(xdut.xcore.rln) - v(xdut.xcore.sln) - @m.xdut.xcore.xrln1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let copy[3] = vecmin(v(xdut.ln) - v(xdut.xcore.rln) - @m.xdut.xcore.xrln2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let copy[4] = vecmin(v(xdut.xcore.smc) - v(xdut.ln) - @m.xdut.xcore.xqmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let copy[5] = vecmin(v(xdut.xcore.src) - v(xdut.lp) - @m.xdut.xcore.xqrc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])

@@ -22,19 +22,20 @@ XUI PB X G VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XP3 NB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN3 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* nc stack, cascode at 2 uA/um over a triode foot sized for 0.25 V
-XP4 NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XN4 NC NC NX VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN5 NX NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* nc stack, cascode at 2 uA/um over a res_high_po foot of about 0.42 V
+* the foot drop is ptat like the mirror degeneration it must clear
+XP4 NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+XN4 NC NC NX VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+XN5 NX VSS VSS sky130_fd_pr__res_high_po w=0.69 l=23
 
 * quarter-scale replica of one sb_gm stack at ref
 XRF VDD REF RL RL sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRS RL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * gate on its own port so a bench can break the loop there
-XRN VDD VBR RS RS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16
-XRP RB RL RS RS sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=5 ad=29 as=29 pd=203 ps=203
+XRN VDD VBR RS RS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=5 ad=29 as=29 pd=203 ps=203
+XRP RB RL RS VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=5 ad=29 as=29 pd=203 ps=203
 XRB RB RG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=31.25 l=0.5 nf=1 ad=9.06 as=9.06 pd=63.08 ps=63.08
-XRH RG NC RB VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.5 nf=1 ad=1.81 as=1.81 pd=13.08 ps=13.08
+XRH RG NC RB VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XRI RG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
 
 * vb loop, one stage with vb as its high-impedance node
