@@ -22,13 +22,14 @@ if alive
   ac dec 50 100k 10g
   let differential = v(outp) - v(outn)
   let gain = db(differential/v(ins))
-  meas ac gain_db find gain at=1e6
-  let low = gain_db - 3
+  meas ac gain_1mhz find gain at=1e6
+  let low = gain_1mhz - 3
   meas ac bandwidth when gain=low fall=1
   * departure from 180 degrees, positive when outp leads outn by more than 180
   let split = 180/pi*(cph(v(outp)) - cph(v(outn))) - 180
   let wrapped = split - 360*floor((split + 180)/360)
   meas ac phase_signed find wrapped at=20e6
+  let gain_db = gain_1mhz
   let bw_mhz = bandwidth/1e6
   let phase_abs = abs(phase_signed)
   echo "gain_db = $&gain_db"

@@ -2,21 +2,21 @@ tone: a 20 MHz tone of 50 mV peak through the whole circuit from power-up
 .include ../ip/speedbalun.spice
 .include harness.spice
 VDD VDD 0 pwl(0 0 2u {vdd})
-VIN INS 0 sin({vref} 50m 20meg 3u)
+VIN INS 0 sin({vref} 50m 20meg 5u)
 XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
 
 .control
 set num_threads=1
 save v(in) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.25n 4.5u 0 0.25n
+tran 0.25n 6.5u 0 0.25n
 
 * alive check over the analysed window
 let bias = abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
 let cell = abs(@m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
 let common = (v(outp) + v(outn))/2 - v(vcm)
-meas tran bias_end avg bias from=3.5u to=4.5u
-meas tran cell_end avg cell from=3.5u to=4.5u
-meas tran cm_end avg common from=3.5u to=4.5u
+meas tran bias_end avg bias from=5.5u to=6.5u
+meas tran cell_end avg cell from=5.5u to=6.5u
+meas tran cm_end avg common from=5.5u to=6.5u
 let bias_ua = 1e6*bias_end
 let cell_ua = 1e6*cell_end
 let cm_error_mv = 1e3*cm_end

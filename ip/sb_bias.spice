@@ -28,15 +28,15 @@ XP4 NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=8
 XN4 NC NC NX VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 XN5 NX VSS VSS sky130_fd_pr__res_high_po w=0.69 l=23
 
-* quarter-scale replica of one sb_gm stack at ref
-XRF VDD REF RL RL sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRS RL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* quarter-scale replica of one sb_gm stack at ref, same densities and drain voltages
+XRF VDD REF RL RL sky130_fd_pr__nfet_01v8_lvt w=70 l=0.7 nf=4 ad=20.3 as=20.3 pd=142 ps=142
+XRS RL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=2 nf=3 ad=14.5 as=14.5 pd=102 ps=102
 * gate on its own port so a bench can break the loop there
-XRN VDD VBR RS RS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=5 ad=29 as=29 pd=203 ps=203
-XRP RB RL RS VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=5 ad=29 as=29 pd=203 ps=203
+XRN VDD VBR RS RS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=406 ps=406
+XRP RB RL RS VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=10 ad=58 as=58 pd=406 ps=406
 XRB RB RG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=31.25 l=0.5 nf=1 ad=9.06 as=9.06 pd=63.08 ps=63.08
 XRH RG NC RB VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XRI RG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
+XRI RG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=2 ad=7.25 as=7.25 pd=51.2 ps=51.2
 
 * vb loop, one stage with vb as its high-impedance node
 * the copy takes 7/31.25 of the replica's bottom current, 7 um being the narrowest finger that copies a wide one within 2 %

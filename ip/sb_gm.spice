@@ -1,15 +1,16 @@
 .subckt sb_gm VDD VSS IN VB NB NC PB G
 
 * input follower, body at source in its own p-well
-XMF VDD IN INL INL sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=5 ad=29 as=29 pd=203 ps=203
-* follower sink, long for low flicker noise
-XMS INL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=5 ad=29 as=29 pd=203 ps=203
+* area set by the offset sigma, w/l kept near 400 for the same level shift
+XMF VDD IN INL INL sky130_fd_pr__nfet_01v8_lvt w=280 l=0.7 nf=14 ad=81 as=81 pd=568 ps=568
+* follower sink, long for low flicker noise and a small share of the offset
+XMS INL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=2 nf=10 ad=58 as=58 pd=406 ps=406
 
-* composite: wide nmos keeps VB low enough at ss_cold
-XMN VDD VB S S sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=20 ad=116 as=116 pd=812 ps=812
+* composite: wide nmos keeps VB low enough at ss_cold, long for matching
+XMN VDD VB S S sky130_fd_pr__nfet_01v8_lvt w=800 l=1 nf=40 ad=232 as=232 pd=1623 ps=1623
 * short and wide pmos, weak inversion and low threshold
 * body at vdd raises its vsg most at ff_hot, where S needs the room
-XMP B INL S VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 ad=116 as=116 pd=812 ps=812
+XMP B INL S VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=232 as=232 pd=1623 ps=1623
 
 * bottom input held near 0.35 V by a flipped follower, because a plain diode leaves XMP in triode at ff_hot
 * XMB at the copies' density with 50 uA more, so every copy carries the composite current plus 40 uA
@@ -18,6 +19,6 @@ XMB B G SB VSS sky130_fd_pr__nfet_01v8_lvt w=125 l=0.5 nf=5 ad=36 as=36 pd=253 p
 XRB SB VSS VSS sky130_fd_pr__res_high_po w=2.85 l=3.4
 * follower at 5 uA/um, so B sits about 30 mV below the copies' drains
 XMH G NC B VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* 50 uA keeps the follower pole above the loop's crossover
-XMI G PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=4 ad=14.5 as=14.5 pd=102 ps=102
+* 50 uA keeps the follower pole above the loop's crossover, long for matching
+XMI G PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=5 ad=29 as=29 pd=203 ps=203
 .ends sb_gm

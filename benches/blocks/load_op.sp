@@ -65,8 +65,16 @@ if abs(cm_error_mv) < 50
   ac dec 20 1meg 1g
   let zmag = abs(v(vcmx))
   meas ac z_vcmx_20m find zmag at=20meg
+  let zre = real(v(vcmx))
+  let zim = imag(v(vcmx))
+  meas ac z_re_20m find zre at=20meg
+  meas ac z_im_20m find zim at=20meg
   let z_vcmx_20m_ohm = z_vcmx_20m
+  let z_vcmx_re_ohm = z_re_20m
+  let z_vcmx_im_ohm = z_im_20m
   echo "z_vcmx_20m_ohm = $&z_vcmx_20m_ohm"
+  echo "z_vcmx_re_ohm = $&z_vcmx_re_ohm"
+  echo "z_vcmx_im_ohm = $&z_vcmx_im_ohm"
 
   * load resistor noise must show at the outputs
   noise v(outp, outn) icm lin 1 10meg 10meg 1
