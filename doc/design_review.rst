@@ -17,11 +17,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - vb_headroom and composite_headroom rows at every corner; the sf crossing is pending.
    * - The signal reaches LP through one NMOS stage and LN through an NMOS and a PMOS stage, so the two outputs differ in delay.
      - Misses phase_error
-     - The PMOS mirror is small and degenerated, with no cascode, so its pole lies above 1 GHz. No matched delay was needed in the one-stage path.
-     - phase_error row at every corner (3.4 degrees at ff_hot, pending); sf and fs crossings are pending.
+     - The PMOS mirror is short and degenerated, with no cascode, so its pole lies near 1 GHz. No matched delay was needed in the one-stage path.
+     - phase_error row at every corner (0.07 to 0.52 degrees); the sf and fs crossings are pending.
    * - Mirrors sized for speed miss the offset sigma, and mirrors sized for matching are slow.
      - Misses offset_sigma
-     - The NMOS mirrors are degenerated with res_high_po. The offset sigma is still 8.1 mV.
+     - The NMOS and PMOS mirrors are degenerated with res_high_po and the matched devices were enlarged. The offset sigma is still 6.1 mV after two recorded attempts.
      - offset_sigma row (30 samples at tt, pending), bandwidth and phase_error rows.
    * - A single NMOS output follower holds LP and LN near 1.45 V at ss_cold and starves the PMOS copies.
      - Degrades margin
@@ -33,7 +33,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Every row; the planted start-up fault is pending.
    * - The noise split does not close at ff_hot with 100 uA cells.
      - Misses noise
-     - Cells at 200 uA with a PTAT bias, wide followers and sinks, and degenerated NMOS mirrors.
+     - Cells at 200 uA with a PTAT bias, wide followers and sinks, and degenerated NMOS mirrors (10.3 to 11.1 nV/rtHz).
      - noise row at every corner; model_noise is pending with the model.
    * - The gain chain left out the input follower and assumed strong inversion, so the gain falls to 4.1 dB at ss_cold.
      - Misses gain
@@ -45,12 +45,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - cell_ua printed by every bench, gain row, vb_loop_phase_margin row.
    * - A common-mode signal current into VCMX turns into phase error through its reactance.
      - Degrades phase_error
-     - Not fixed yet. The copy paths differ by about 5 % and VCMX shows 650 to 950 Ohm at 20 MHz.
-     - phase_error row (pending).
+     - A super source follower drives VCMX (about 90 Ohm at 20 MHz), and the outer common-mode loop was slowed to about 1 MHz so that it adds no quadrature common mode at 20 MHz.
+     - phase_error row and the imbalance stretch row at every corner; the load bench prints the impedance.
    * - Composites wide enough for 1 mS load the shifted input.
      - Degrades bandwidth
-     - The composite is 400/0.5 and 400/0.35 with the follower at 200 uA, and the input pole stays far above 300 MHz.
-     - bandwidth row at every corner (180 MHz or more).
+     - The composite is 800/1 and 800/0.35 behind a 280/0.7 follower at 200 uA, and the whole circuit keeps 248 MHz or more.
+     - bandwidth row at every corner.
    * - The start-up row and the alive check watched the beta multiplier alone, so a VB loop that recovers late, or a dead cell, still passed.
      - Reports a miss as met
      - The startup bench times both the bias current and the main cell's composite current until each stays within 10 % of its settled value, and every alive check holds the main cell's current in a window of 100 to 400 uA.
