@@ -21,4 +21,6 @@ XRB SB VSS VSS sky130_fd_pr__res_high_po w=2.85 l=3.4
 XMH G NC B VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * 50 uA keeps the follower pole above the loop's crossover, long for matching
 XMI G PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=5 ad=29 as=29 pd=203 ps=203
+* about 0.8 pF holds the flipped follower's crossover below the pole at B, which XMP's drain makes slow
+XCG G VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends sb_gm

@@ -1,4 +1,4 @@
-.subckt sb_load VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB
+.subckt sb_load VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB SHUNT
 
 * load resistors, about 1 kohm each, set for the gain
 XRP LP VCMX VSS sky130_fd_pr__res_high_po w=2.85 l=7.15
@@ -34,11 +34,15 @@ XMF X G FB FB sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=69.6 as=69.6 pd=
 * follower sink, 80 uA from NB
 XMX X NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 * shunt, takes the rest of the source current and any common-mode current
-XMN FB X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+* its drain is a port of its own, joined to FB at the top level, so a bench can open the local loop
+XMN SHUNT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 * local loop pole, about 1 pF
 * the resistor, about 1.6 kohm, damps the inductive output against the FB capacitance
 XCX CX VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRX X CX VSS sky130_fd_pr__res_high_po w=1.41 l=6
 * source, about 190 uA from PB at 27 C
 XMB FB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=1 nf=18 ad=52.2 as=52.2 pd=370.44 ps=370.44
+* snubber, damps the follower's inductive output against the capacitance at FB (peak about 450 Ohm)
+XRS FB FS VSS sky130_fd_pr__res_high_po w=2.85 l=3.5
+XCS FS VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends sb_load

@@ -6,7 +6,7 @@
 
 xbias VDD VSS REF NB PB NC VB VB sb_bias
 xcore VDD VSS IN REF VB NB NC PB LP LN sb_core
-xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX VCMX sb_load
+xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX VCMX VCMX sb_load
 xbufp VDD VSS LP OUTP NB PB sb_buf
 xbufn VDD VSS LN OUTN NB PB sb_buf
 

@@ -28,7 +28,7 @@ Cln LN 0 0.3p
 Vfb FB VCMX 0
 Icm 0 VCMX dc 0 ac 1
 
-xload VDDL 0 LP LN OUTP OUTN VCM NB PB VCMX FB sb_load
+xload VDDL 0 LP LN OUTP OUTN VCM NB PB VCMX FB FB sb_load
 xbufp VDDB 0 LP OUTP NB PB sb_buf
 xbufn VDDB 0 LN OUTN NB PB sb_buf
 Cop OUTP 0 0.5p
