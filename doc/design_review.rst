@@ -49,7 +49,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - phase_error row and the imbalance stretch row at every corner; the load bench prints the impedance.
    * - Composites wide enough for 1 mS load the shifted input.
      - Degrades bandwidth
-     - The composite is 800/1 and 800/0.35 behind a 280/0.7 follower at 200 uA, and the whole circuit keeps 248 MHz or more.
+     - The composite is 800/1 and 800/0.35 behind a 280/0.7 follower at 200 uA. The whole circuit keeps 126 MHz or more, set mostly by the damped flipped-follower loop.
      - bandwidth row at every corner.
    * - The start-up row and the alive check watched the beta multiplier alone, so a VB loop that recovers late, or a dead cell, still passed.
      - Reports a miss as met

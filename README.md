@@ -18,9 +18,9 @@ The input is shifted down by an NMOS follower and drives the PMOS gate of a Park
 
 | cell | file | content |
 |---|---|---|
-| sb_gm | ip/sb_gm.spice | input follower and its sink, composite (NMOS 800/1, PMOS 800/0.35 with its body at VDD), bottom node B held near 0.35 V by a flipped voltage follower |
+| sb_gm | ip/sb_gm.spice | input follower and its sink, composite (NMOS 800/1, PMOS 800/0.35 with its body at VDD), bottom node B held near 0.4 V by a flipped voltage follower |
 | sb_core | ip/sb_core.spice | main and replica sb_gm, degenerated and cascoded NMOS copies, degenerated PMOS mirrors |
-| sb_load | ip/sb_load.spice | two res_high_po loads, a slow common-mode amplifier, a super source follower driving VCMX |
+| sb_load | ip/sb_load.spice | two res_high_po loads, a slow common-mode amplifier (about 1 MHz), a super source follower with a snubber driving VCMX |
 | sb_bias | ip/sb_bias.spice | PTAT beta multiplier with res_high_po and start-up, NB, PB and NC, the VB loop |
 | sb_buf | ip/sb_buf.spice | NMOS follower then PMOS follower, two instances |
 | speedbalun | ip/speedbalun.spice | top level, wiring and wire estimates |
@@ -38,26 +38,39 @@ The input is shifted down by an NMOS follower and drives the PMOS gate of a Park
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by `signoff run signoff/speedbalun.toml` on the design at commit 64a9ab1 on 2026-12-24, and tabulated by `python3 doc/results.py` from its values.csv. The limits are the specification's. offset is zero by the symmetry of the two cells in the schematic; its residue will come from the drawn core.
+Every figure below is from the schematic (no block is drawn yet), made by `signoff run signoff/speedbalun.toml` on the design at commit 2f95e24 on 2026-12-24, and tabulated by `python3 doc/results.py` from its values.csv. The limits are the specification's. offset is zero by the symmetry of the two cells in the schematic; its residue will come from the drawn core.
 
 | row | unit | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | gain | dB | 4.5 to 7.5 | 6.84 | 5.35 | 7.03 |
-| bandwidth | MHz | at least 50 | 308 | 248 | 353 |
-| phase_error | deg | at most 3 | 0.20 | 0.52 | 0.07 |
+| bandwidth | MHz | at least 50 | 161 | 126 | 192 |
+| phase_error | deg | at most 3 | 0.15 | 0.42 | 0.11 |
 | noise | nV/rtHz | at most 15 | 10.3 | 11.1 | 10.7 |
 | offset | mV | at most 3 | 0.000 | 0.000 | 0.000 |
-| offset_sigma (30 samples) | mV | at most 4 | 6.05 (unmet) | | |
+| offset_sigma (30 samples) | mV | at most 4 | 6.03 (unmet) | | |
 | supply_current | mA | at most 3 | 2.64 | | |
-| cm_loop_phase_margin | deg | at least 55 | 94.7 | 93.3 | 95.3 |
+| cm_loop_phase_margin | deg | at least 55 | 94.6 | 93.1 | 95.2 |
 | startup | us | at most 2 | 0 | 0.67 | 0 |
-| function_tt (burst) | dB | 4.5 to 7.5 | 6.84 | | |
-| function (tone) | dB | 4.5 to 7.5 | 6.86 | 5.37 | 7.03 |
-| imbalance (stretch) | dB | at most 0.2 | 0.13 | 0.09 | 0.16 |
+| function_tt (burst) | dB | 4.5 to 7.5 | 6.83 | | |
+| function (tone) | dB | 4.5 to 7.5 | 6.80 | 5.29 | 6.97 |
+| imbalance (stretch) | dB | at most 0.2 | 0.13 | 0.10 | 0.16 |
 | thd (stretch) | dBc | at most -40 | -17.5 (unmet) | -17.1 (unmet) | -18.7 (unmet) |
 | model_noise | % | at most 15 | not built | | |
 
-The project's own rows hold the operating-point margins (composite, copies, follower sink, buffer midpoint, at least 100 mV over the input's 50 mV peak, and VDD - VB at least 150 mV) and the VB loop's phase margin (at least 55 degrees, 90 to 92 measured). What is unmet or not built yet stands in signoff/pending, which CI prints.
+The project's own rows hold the operating-point margins and the stability of the other loops, all met on the same run:
+
+| row | unit | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| composite_headroom | mV | at least 100 | 342 | 534 | 118 |
+| copy_headroom | mV | at least 100 | 132 | 109 | 182 |
+| sink_headroom | mV | at least 100 | 194 | 181 | 198 |
+| buffer_headroom | mV | at least 100 | 361 | 225 | 512 |
+| vb_headroom (VDD - VB) | mV | at least 150 | 491 | 189 | 804 |
+| vb_loop_phase_margin | deg | at least 55 | 90.8 | 92.3 | 90.5 |
+| follower_loop_phase_margin | deg | at least 55 | 80.8 | 87.7 | 69.7 |
+| flipped_loop_phase_margin (estimate) | deg | at least 55 | 64.4 | 64.0 | 64.5 |
+
+The margins hold over the input's 50 mV peak. The flipped-follower loop closes inside each cell, so its margin is estimated from the overshoot of a current step into B, taking the loop as two-pole; the other loops are opened with a probe. What is unmet or not built yet stands in signoff/pending, which CI prints.
 
 ## Use
 
