@@ -12,8 +12,8 @@ XMN VDD VB S S sky130_fd_pr__nfet_01v8_lvt w=800 l=1 nf=40 ad=232 as=232 pd=1623
 * body at vdd raises its vsg most at ff_hot, where S needs the room
 XMP B INL S VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=232 as=232 pd=1623 ps=1623
 
-* bottom input held near 0.35 V by a flipped follower, because a plain diode leaves XMP in triode at ff_hot
-* XMB at the copies' density with 50 uA more, so every copy carries the composite current plus 40 uA
+* bottom input held at 0.3 to 0.5 V by a flipped follower, because a plain diode leaves XMP in triode at ff_hot
+* XMB is 1.25 copies wide for the composite current plus 50 uA, so a copy carries 200 uA when the composite does
 XMB B G SB VSS sky130_fd_pr__nfet_01v8_lvt w=125 l=0.5 nf=5 ad=36 as=36 pd=253 ps=253
 * about 0.15 V of degeneration, which cuts the mirror's noise and mismatch
 XRB SB VSS VSS sky130_fd_pr__res_high_po w=2.85 l=3.4
