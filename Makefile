@@ -19,10 +19,10 @@ sim: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration whole; a SIGNOFF FAIL stops the run
+# every configuration whole; the pending list is printed whatever the verdict, and a SIGNOFF FAIL fails the target
 signoff: setup
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "pending:"; cat signoff/pending
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
 
