@@ -14,18 +14,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - A PMOS diode above the composite leaves the composite NMOS with 20 to 50 mV of drain voltage at ss_cold, so the cell runs at 60 % of its current.
      - Blocks the design
      - The composite NMOS drain goes to VDD and every copy comes from the bottom node. VB comes from a loop around a replica stack whose output reaches within 0.15 V of VDD.
-     - vb_headroom and composite_headroom rows at every corner; the sf crossing is pending.
+     - vb_headroom and composite_headroom rows at every corner, sf_cold included; crossings run once outside CI (doc/notes/crossings.md).
    * - The signal reaches LP through one NMOS stage and LN through an NMOS and a PMOS stage, so the two outputs differ in delay.
      - Misses phase_error
-     - The PMOS mirror is short and degenerated, with no cascode, so its pole lies near 1 GHz. No matched delay was needed in the one-stage path.
-     - phase_error row at every corner (0.07 to 0.52 degrees); the sf and fs crossings are pending.
+     - The PMOS mirror is short and degenerated, with no cascode. No matched delay was needed in the one-stage path.
+     - phase_error row at every corner (0.62 to 1.44 degrees) and at the crossings.
    * - Mirrors sized for speed miss the offset sigma, and mirrors sized for matching are slow.
      - Misses offset_sigma
-     - The NMOS and PMOS mirrors are degenerated with res_high_po and the matched devices were enlarged. The offset sigma is still 6.1 mV after two recorded attempts.
-     - offset_sigma row (30 samples at tt, pending), bandwidth and phase_error rows.
+     - The NMOS and PMOS mirrors are degenerated with res_high_po 5.73 um wide, and the matched devices were enlarged where a share run put the variance (doc/notes/offset-sigma.md).
+     - offset_sigma row (2.68 mV over 30 samples at tt), bandwidth and phase_error rows.
    * - A single NMOS output follower holds LP and LN near 1.45 V at ss_cold and starves the PMOS copies.
      - Degrades margin
-     - Each buffer is an NMOS follower and a PMOS follower in cascade, so LP sits 0.9 to 1.2 V over the corners.
+     - Each buffer is a standard-threshold NMOS follower and an LVT NMOS diode back up, so LP sits 0.11 to 0.14 V above the outputs at every corner.
      - copy_headroom and buffer_headroom rows, imbalance stretch row.
    * - A beta multiplier in its zero-current state makes every row read a harmless value.
      - Reports a miss as met
@@ -33,12 +33,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Every row; the planted start-up fault is pending.
    * - The noise split does not close at ff_hot with 100 uA cells.
      - Misses noise
-     - Cells at 200 uA with a PTAT bias, wide followers and sinks, and degenerated NMOS mirrors (10.3 to 11.1 nV/rtHz).
+     - Cells at 200 uA with a PTAT bias, wide followers and sinks, and degenerated NMOS mirrors (9.3 to 10.5 nV/rtHz).
      - noise row at every corner; model_noise is pending with the model.
    * - The gain chain left out the input follower and assumed strong inversion, so the gain falls to 4.1 dB at ss_cold.
      - Misses gain
      - The composite runs near weak inversion with a PTAT bias from a res_high_po beta multiplier, and the loads are res_high_po, so gm R_L stays nearly constant.
-     - gain and function rows at every corner; the passives crossings are pending.
+     - gain and function rows at every corner; the passives crossings in doc/notes/crossings.md.
    * - A diode-connected reference composite sees other drain voltages than the cell, so the cell runs 13 to 28 % below its reference.
      - Degrades gain and noise
      - VB comes from a quarter-scale replica of the whole stack at REF, held at the cell's drain voltages.
@@ -49,9 +49,59 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - phase_error row and the imbalance stretch row at every corner; the load bench prints the impedance.
    * - Composites wide enough for 1 mS load the shifted input.
      - Degrades bandwidth
-     - The composite is 800/1 and 800/0.35 behind a 280/0.7 follower at 200 uA. The whole circuit keeps 126 MHz or more, set mostly by the damped flipped-follower loop.
+     - The composite is 1600/1 and 1200/0.35 behind a 560/0.7 follower at 200 uA. The whole circuit keeps 96 MHz or more on the schematic, set mostly by the damped flipped-follower loop and the buffers.
      - bandwidth row at every corner.
    * - The start-up row and the alive check watched the beta multiplier alone, so a VB loop that recovers late, or a dead cell, still passed.
      - Reports a miss as met
      - The startup bench times both the bias current and the main cell's composite current until each stays within 10 % of its settled value, and every alive check holds the main cell's current in a window of 100 to 400 uA.
      - startup row at every corner; every row's alive check.
+   * - At fs, 85 C, 1.62 V the load nodes sat at 1.28 V, the PMOS copies ran in triode (copy margin -240 mV) and the gain fell to 2.99 dB, because the old buffer's PMOS follower lost most of its source-gate voltage there.
+     - Misses gain
+     - fs_hot and sf_cold are locked corners. The buffer's level path now holds only NMOS devices, so LP sits 0.91 to 0.94 V at all five corners (doc/notes/load-level-plan.md), and the PMOS copies are 240 um wide.
+     - gain, function, copy_headroom and composite_headroom rows at fs_hot and sf_cold; crossings in doc/notes/crossings.md.
+   * - The offset sigma missed after two attempts (6.03 mV over 30 samples), with mirror ratio errors and the res_high_po heads carrying most of the variance.
+     - Misses offset_sigma
+     - Third attempt against a 3.2 mV budget with measured group shares: wide degeneration resistors, larger composite PMOS, mirrors and copies, and a degenerated buffer source (doc/notes/offset-sigma.md).
+     - offset_sigma row, 2.68 mV over 30 samples; 200-sample runs recorded in the note.
+   * - The crossings had run the skew processes at 27 C and 1.8 V only, so the fs 85 C 1.62 V failure was reported as a pass.
+     - Reports a miss as met
+     - Every process at both temperature ends, both supply ends and both passive corners, 40 crossings, with the headroom, ac and noise benches.
+     - doc/notes/crossings.md, second run.
+   * - The flipped-follower margin was estimated from the overshoot of a step, assuming a two-pole loop.
+     - Reports an estimate as a margin
+     - The main cell's flipped follower drives G through a port of its own (HM), joined at the top level, and the flipped bench opens it there with Middlebrook's double injection.
+     - flipped_loop_phase_margin row, 59 to 63 degrees.
+   * - The composite is exponential near weak inversion, so the gain at IN = REF +- 50 mV moves from 9.7 to 3.8 dB and the THD at 0.5 Vpp is near -19 dBc.
+     - Degrades a stretch row
+     - None in this cut. The datasheet will state the window of IN - REF over which the gain row holds, and a linear mode is later work.
+     - thd stretch row (listed in signoff/pending); datasheet input window, pending.
+
+Review of the changed buffer
+----------------------------
+
+The buffer change was reviewed by one reviewer who had only the specification and the changed plan, and who simulated the buffer alone at the five corners with bench-made bias lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The buffer's output source (120/1 from PB, 0.99 mV threshold sigma) moves OUT by about 1.1 mV per mV of its threshold through the buffer's full output impedance, so the two buffers add 1.7 to 2.0 mV rms to the offset.
+     - Degrades offset_sigma
+     - The source is degenerated by about 0.2 V with a 1.6 kOhm res_high_po, and fed from a new line PO, a degenerated reference at a twelfth of its current in sb_bias. The offset sigma fell from 3.43 to 2.68 mV, and the start-up from 1.73 to 1.30 us at sf_cold because PB lost the sources' gates.
+     - offset_sigma and startup rows.
+   * - The buffer alone reaches 128 to 162 MHz, not the 290 MHz the plan claimed, because of a second pole at MID (1/gm1 against the follower's gate, the p-well and the sink).
+     - Degrades bandwidth margin
+     - None. The whole circuit keeps 96 MHz at ss_cold on the schematic against the 50 MHz limit, below the plan's 100 MHz target.
+     - bandwidth and phase_error rows; extracted figures in the README.
+   * - The two buffers draw 2 x 205 uA at tt, so the supply current is 2.78 mA against a 2.4 mA target.
+     - Degrades supply margin
+     - None. The row's limit is 3 mA; more current in the buffers to raise their pole is not taken for that reason.
+     - supply_current row.
+   * - Each buffer adds about 7.9 nV/rtHz at its output (sink, source, follower and diode), 5.6 nV/rtHz at the input for the pair at ff_hot, which the plan's noise split left out.
+     - Degrades noise margin
+     - The degenerated source lowers it. The whole circuit gives 9.3 to 10.5 nV/rtHz against 15.
+     - noise row at every corner.

@@ -1,8 +1,8 @@
 .subckt sb_load VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB SHUNT
 
-* load resistors, about 1 kohm each, set for the gain
-XRP LP VCMX VSS sky130_fd_pr__res_high_po w=2.85 l=7.15
-XRN LN VCMX VSS sky130_fd_pr__res_high_po w=2.85 l=7.15
+* load resistors, about 0.85 kohm each, set for the gain
+XRP LP VCMX VSS sky130_fd_pr__res_high_po w=2.85 l=6.2
+XRN LN VCMX VSS sky130_fd_pr__res_high_po w=2.85 l=6.2
 
 * sense pairs, bodies at the tails in their own p-wells
 XM1P D1 OUTP TP TP sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32

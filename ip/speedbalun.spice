@@ -4,11 +4,11 @@
 .include sb_buf.spice
 .subckt speedbalun VDD VSS IN REF VCM OUTP OUTN
 
-xbias VDD VSS REF NB PB NC VB VB sb_bias
-xcore VDD VSS IN REF VB NB NC PB LP LN sb_core
+xbias VDD VSS REF NB PB NC VB VB PO sb_bias
+xcore VDD VSS IN REF VB NB NC PB LP LN GM GM sb_core
 xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX VCMX VCMX sb_load
-xbufp VDD VSS LP OUTP NB PB sb_buf
-xbufn VDD VSS LN OUTN NB PB sb_buf
+xbufp VDD VSS LP OUTP NB PO sb_buf
+xbufn VDD VSS LN OUTN NB PO sb_buf
 
 * wire estimates, about 0.1 fF per um
 CLP LP VSS 20f
@@ -19,5 +19,6 @@ CVCMX VCMX VSS 15f
 CVB VB VSS 30f
 CNB NB VSS 40f
 CPB PB VSS 40f
+CPO PO VSS 20f
 CNC NC VSS 30f
 .ends speedbalun

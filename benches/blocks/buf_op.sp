@@ -9,25 +9,29 @@ Inb VDD NB 20u
 XDN NB NB 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Ipb PB 0 10u
 XDP PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Ipo PO 0 10.3u
+XDPO PO PO SPO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRPO VDD SPO 0 sky130_fd_pr__res_high_po w=2.85 l=167
 * bias line noise belongs to sb_bias, so the bench diodes are bypassed
 Cnb NB 0 1n
 Cpb PB VDD 1n
+Cpo PO VDD 1n
 
 * load node mimic, source resistor kept out of the noise
 Vin INS 0 dc 0.8 ac 1
 Rin INS IN 1k noisy=0
 
-xb VDDB 0 IN OUT NB PB sb_buf
+xb VDDB 0 IN OUT NB PO sb_buf
 Cload OUT 0 0.5p
 Rload OUT 0 20k
 
 .control
 set num_threads=1
-save onoise_spectrum v(vdd) v(in) v(out) v(xb.mid) @m.xb.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xb.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] i(vbuf)
+save onoise_spectrum v(vdd) v(in) v(out) v(xb.mid) v(xb.sc) @m.xb.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xb.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] i(vbuf)
 dc vin 0.3 1.5 0.002
 let vdsat_sink = @m.xb.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let vdsat_source = abs(@m.xb.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vsd_source = v(vdd) - v(out)
+let vsd_source = v(xb.sc) - v(out)
 meas dc in_for_out when v(out)=0.8
 if in_for_out > 0.3 and in_for_out < 1.5
   let in_low = in_for_out - 0.15

@@ -12,8 +12,12 @@ Inb VDD NB 20u
 XDN NB NB 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Ipb PB 0 10u
 XDP PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Ipo PO 0 10.3u
+XDPO PO PO SPO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRPO VDD SPO 0 sky130_fd_pr__res_high_po w=2.85 l=167
 Cnb NB 0 1n
 Cpb PB VDD 1n
+Cpo PO VDD 1n
 
 * core copies, 5 uA net common-mode imbalance
 Ipsrc VDD LP 203u
@@ -29,8 +33,8 @@ Vfb FB VCMX 0
 Icm 0 VCMX dc 0 ac 1
 
 xload VDDL 0 LP LN OUTP OUTN VCM NB PB VCMX FB FB sb_load
-xbufp VDDB 0 LP OUTP NB PB sb_buf
-xbufn VDDB 0 LN OUTN NB PB sb_buf
+xbufp VDDB 0 LP OUTP NB PO sb_buf
+xbufn VDDB 0 LN OUTN NB PO sb_buf
 Cop OUTP 0 0.5p
 Rop OUTP 0 20k
 Con OUTN 0 0.5p

@@ -20,3 +20,28 @@ Their sum is 4.5 mV, below the 8.1 mV of the kit's mismatch run, which has more 
 Attempt 2. The input follower (280/0.7), the composite (800/1 and 800/0.35), the follower sink (200/2) and the FVF source (100/2) were given about twice to four times their area at the same width over length, the PMOS mirrors were widened to 80/0.35, and their degeneration was doubled to about 0.3 V. The quarter replica in sb_bias follows the cell. The mismatch run then gave 6.1 mV at tt with the gain at 6.8 dB (2.8 mV referred to the input). The remaining terms are spread evenly: the PMOS mirrors, the NMOS copies, XMB, XMP, XMF and the buffers each give 0.5 to 0.9 mV, so a third attempt needs more area in all of them at once, at a cost in bandwidth that has not been simulated.
 
 The kit's own mismatch constants are larger than the plan's figures: 5.46 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, each for one device. With them the sensitivity run of attempt 2 sums to 4.45 mV, against 6.03 mV in the mismatch run. The PMOS devices then weigh most: the composite PMOS gives 1.45 mV from each cell, the PMOS mirrors 1.0 mV each, and the buffers' PMOS follower and source 0.75 mV each. A third attempt must cut the variance by about 2.8 at once, which the phase error now allows (under 0.5 degrees) but the copy and composite margins, already near 100 mV at the corners, do not.
+
+Attempt 3. The budget is a 3.2 mV output sigma, so 10.2 mV2 of variance, against a 4 mV limit. The shares were measured, not estimated from thresholds. An operating-point deck of the whole circuit at tt with the kit's mismatch models was run over 200 fixed seeds, first as it stands and then once for each device group with that group's mismatch removed. The group's instances got mult=1e6, which the kit's device subcircuits use only in their mismatch terms, so the operating point does not move and every other draw stays the same. The share of a group is the variance that disappears. The same deck reproduces the offset bench's 30-sample figure of the first cut (6.03 mV).
+
+Before the area moves, with the new buffer and level plan in place, the total was 5.44 mV and the resistors dominated:
+
+| group | share before | share after |
+|---|---|---|
+| bottom degeneration XRB | 38.2 % | 2.2 % |
+| copy degeneration | 17.0 % | 8.8 % |
+| PMOS mirror degeneration | 11.7 % | 0.3 % |
+| composite PMOS XMP | 8.0 % | 28.4 % |
+| bottom device XMB | 7.9 % | 7.2 % |
+| PMOS mirror devices | 6.3 % | 16.8 % |
+| NMOS copy devices | 4.9 % | 6.3 % |
+| input follower XMF | 3.9 % | 8.4 % |
+| buffers | 2.0 % | 4.4 % |
+| flipped follower XMH, XMI | 1.4 % | 3.4 % |
+| follower sink XMS | 0.6 % | 2.3 % |
+| composite NMOS XMN | 0 | 4.1 % |
+| load resistors, CMFB, bias, cascodes | under 1 % each | under 1 % each |
+| total | 5.44 mV | 3.16 mV |
+
+The kit models the res_high_po head with a mismatch of 6.3 % over the square root of the width, against 2.06 % over the square root of the area for the body. The 2.85 um wide degeneration resistors of a few hundred Ohms were mostly head, so a longer resistor alone did not help. Every degeneration resistor is now 5.73 um wide at the same value, and the bottom resistor is two of them in parallel. The composite PMOS went from 800 to 1200 um, the PMOS mirrors from 80 to 240 um, the bottom device and the NMOS copies from 125 and 100 um to 250 and 200 um, and the buffer's midpoint sink from 80/1 to 160/2. The composite PMOS was not widened further, because at 1600 um the flipped-follower loop lost its margin and the gain rose by 0.9 dB. The buffer's output source was not enlarged, because that slowed the start-up (see startup-pb-load).
+
+Result on the schematic: 3.43 mV over the 30 samples of the offset_sigma row (`signoff run signoff/speedbalun.toml`, met against 4 mV, above the 3.2 mV target), 3.16 mV over 200 samples of the offset bench (`signoff sim signoff/speedbalun.toml offset --samples 200`, seeds of the row), and 2.97 mV over 200 samples with another draw (`--seed 7`). The last two were run outside CI. The composite PMOS and the PMOS mirrors now carry 45 % of the variance, and the next cut would have to come from them at a cost in bandwidth and phase error.
