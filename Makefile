@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tone
 CORNER ?= tt
 
-.PHONY: setup tone sim pytest signoff test clean
+.PHONY: setup tone sim layout pytest signoff test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -16,11 +16,15 @@ tone: setup
 sim: setup
 	signoff sim signoff/speedbalun.toml $(BENCH) --corner $(CORNER)
 
+# sb_core from the kit's device generators, into build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sb_core.tcl
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration whole; the pending list is printed whatever the verdict, and a SIGNOFF FAIL fails the target
-signoff: setup
+# every configuration whole, the drawn core built first; the pending list is printed whatever the verdict, and a SIGNOFF FAIL fails the target
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "pending:"; cat signoff/pending; exit $$status
 

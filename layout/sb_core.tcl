@@ -1,0 +1,419 @@
+# sizes as in ip/sb_gm.spice and ip/sb_core.spice: total w, l and fingers, then fingers per placed unit
+# res_high_po: w, l and segments in series; cap_mim_m3_1: w and l
+set sizes {
+    follower     {nfet 280  0.7  14 7}
+    sink         {nfet 200  2    10 2}
+    compn        {nfet 800  1    40 10}
+    compp        {pfet 800  0.35 40 4}
+    bottom       {nfet 125  0.5  5  1}
+    flipped      {nfet 10   0.5  1  1}
+    source       {pfet 100  2    5  1}
+    copy         {nfet 100  0.5  5  1}
+    mirror       {pfet 80   0.35 8  2}
+    bottomres    {res  2.85 3.4  2}
+    copyres      {res  2.85 4.5  2}
+    mirrorres    {res  2.85 6    2}
+    compensation {cap  20   20}
+}
+
+# devices: size and terminals (d g s b, or the two ends with a cap's top plate first)
+set devices {}
+proc add {name size nets} { dict set ::devices $name [list $size $nets] }
+foreach {cell in} {main IN replica REF} {
+    add follower_$cell follower [list VDD $in inl_$cell inl_$cell]
+    add sink_$cell sink [list inl_$cell NB VSS VSS]
+    add compn_$cell compn [list VDD VB s_$cell s_$cell]
+    add compp_$cell compp [list b_$cell inl_$cell s_$cell VDD]
+    add bottom_$cell bottom [list b_$cell g_$cell sb_$cell VSS]
+    add bottomres_$cell bottomres [list sb_$cell VSS]
+    add flipped_$cell flipped [list g_$cell NC b_$cell VSS]
+    add source_$cell source [list g_$cell PB VDD VDD]
+    add compensation_$cell compensation [list g_$cell VSS]
+}
+foreach {side cell drain} {lp main LP pm main pgm ln replica LN pr replica pgr} {
+    add copy_$side copy [list c_$side g_$cell s_$side VSS]
+    add cascode_$side copy [list $drain NC c_$side VSS]
+    add copyres_$side copyres [list s_$side VSS]
+}
+foreach {name drain gate} {diode_main pgm pgm mirror_ln LN pgm diode_replica pgr pgr mirror_lp LP pgr} {
+    add $name mirror [list $drain $gate m_$name VDD]
+    add res_$name mirrorres [list VDD m_$name]
+}
+
+# rows from the bottom; the units of each group are interleaved in mirrored order, with a dummy at each row end
+set rows {
+    {{bottomres_main bottomres_replica}}
+    {{copyres_lp copyres_pm copyres_ln copyres_pr}}
+    {{res_diode_main res_mirror_ln res_diode_replica res_mirror_lp}}
+    {{copy_lp copy_pm copy_ln copy_pr}}
+    {{cascode_lp cascode_pm cascode_ln cascode_pr}}
+    {{bottom_main bottom_replica}}
+    {{flipped_main flipped_replica}}
+    {{sink_main sink_replica}}
+    {{follower_main follower_replica}}
+    {{compn_main compn_replica}}
+    {{compp_main compp_replica} {source_main source_replica}}
+    {{diode_main mirror_ln diode_replica mirror_lp}}
+    {{compensation_main compensation_replica}}
+}
+set ports {VDD VSS IN REF VB NB NC PB LP LN}
+
+# geometry in um
+set track 0.6
+set pitch 1.2
+set margin 0.8
+set unit_gap 0.6
+# a mim cap keeps 1.34 um from any other metal3, its neighbour's plate included
+set cap_gap 1.6
+set pocket_gap 2.4
+set dnw_inset 1.8
+set lane 1.6
+
+proc g {v} { format %.3f [expr {round($v * 200) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+proc via1 {x y h} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - $h / 2 - 0.06}] [expr {$x + 0.13}] [expr {$y + $h / 2 + 0.06}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - $h / 2}] [expr {$x + 0.13}] [expr {$y + $h / 2}]
+}
+proc via2 {x y h} {
+    rect via2 [expr {$x - 0.3}] [expr {$y - $h / 2}] [expr {$x + 0.3}] [expr {$y + $h / 2}]
+}
+proc place {cell x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $cell child 0 0
+}
+
+# one generator cell per unit geometry
+proc unit {kind a b {u 1}} {
+    set name [string map {. p} ${kind}_${a}_${b}_$u]
+    if {[lsearch [cellname list allcells] $name] >= 0} { return $name }
+    switch $kind {
+        nfet { set device sky130_fd_pr__nfet_01v8_lvt; set params [list w $a l $b nf $u guard 0 topc 1 botc 0] }
+        pfet { set device sky130_fd_pr__pfet_01v8_lvt; set params [list w $a l $b nf $u guard 0 topc 1 botc 0] }
+        res { set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $a]]; set params [list l $b guard 0] }
+        cap { set device sky130_fd_pr__cap_mim_m3_1; set params [list w $a l $b] }
+    }
+    set p [sky130::${device}_defaults]
+    foreach {key value} $params { dict set p $key $value }
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${device}_draw $p
+    save $name
+    return $name
+}
+
+proc interleave {group counts} {
+    set order {}
+    set forward [lsearch -all $group *]
+    set pass 0
+    while {[tcl::mathop::+ {*}$counts] > 0} {
+        foreach i [expr {$pass % 2 ? [lreverse $forward] : $forward}] {
+            if {[lindex $counts $i] > 0} {
+                lappend order [lindex $group $i]
+                lset counts $i [expr {[lindex $counts $i] - 1}]
+            }
+        }
+        incr pass
+    }
+    return $order
+}
+
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
+snap internal
+
+# one cell per row, its ring at the bottom left; returns width, height and tracks {net y width}
+proc row {name groups} {
+    global sizes devices track pitch margin unit_gap cap_gap pocket_gap dnw_inset
+
+    # units in order, a dummy at each end
+    set units {}
+    foreach group $groups {
+        set counts {}
+        foreach device $group {
+            lassign [dict get $sizes [lindex [dict get $devices $device] 0]] kind a b nf u
+            lappend counts [expr {$kind in {nfet pfet} ? $nf / $u : ($kind eq "res" ? $nf : 1)}]
+        }
+        set seen {}
+        foreach device [interleave $group $counts] {
+            dict incr seen $device
+            lappend units [list $device [expr {[dict get $seen $device] - 1}]]
+        }
+    }
+    set kind [lindex [dict get $sizes [lindex [dict get $devices [lindex $units 0 0]] 0]] 0]
+    if {$kind ne "cap"} {
+        set units [list [list dummy [lindex $units 0 0]] {*}$units [list dummy [lindex $units end 0]]]
+    }
+
+    # terminals of each unit
+    set body VSS
+    if {$kind eq "pfet"} { set body VDD }
+    set shapes {}
+    foreach entry $units {
+        lassign $entry device segment
+        set dummy [expr {$device eq "dummy"}]
+        if {$dummy} { lassign [list $segment 0] device segment }
+        lassign [dict get $devices $device] size nets
+        lassign [dict get $sizes $size] kind a b nf u
+        switch $kind {
+            nfet - pfet {
+                lassign $nets d gate s well
+                if {$dummy} { lassign [list $well $well ""] d s gate }
+                set columns {}
+                for {set k 0} {$k <= $u} {incr k} { lappend columns [expr {$k % 2 ? $s : $d}] }
+                set fw [expr {double($a) / $nf}]
+                lappend shapes [list $kind [unit $kind $fw $b $u] $fw $b $u $columns $gate $well]
+            }
+            res {
+                set ends [list [lindex $nets 0]]
+                for {set k 1} {$k < $nf} {incr k} { lappend ends ${device}_$k }
+                lappend ends [lindex $nets 1]
+                set low [lindex $ends $segment]
+                set high [lindex $ends [expr {$segment + 1}]]
+                if {$segment % 2} { lassign [list $high $low] low high }
+                if {$dummy} { lassign {VSS VSS} low high }
+                lappend shapes [list res [unit res $a [expr {$b / $nf}]] $a [expr {$b / $nf}] 1 {} $high $low]
+            }
+            cap {
+                lappend shapes [list cap [unit cap $a $b] $a $b 1 {} [lindex $nets 0] [lindex $nets 1]]
+            }
+        }
+    }
+
+    # tracks over the diffusion, above the units and below them
+    set over {}; set top {}; set below {}
+    foreach shape $shapes {
+        lassign $shape kind cell a b u columns high low
+        switch $kind {
+            nfet - pfet {
+                foreach net [list {*}$columns $low] { if {$net ni $over} { lappend over $net } }
+                if {$high ne "" && $high ni $top} { lappend top $high }
+            }
+            res {
+                if {$high ni $top} { lappend top $high }
+                if {$low ni $below} { lappend below $low }
+            }
+            cap { foreach net [list $low $high] { if {$net ni $below} { lappend below $net } } }
+        }
+    }
+    set wells [lsort -unique [lmap shape $shapes { if {[lindex $shape 0] eq "nfet"} { lindex $shape 7 } else { continue } }]]
+    set deep [expr {[llength $wells] > 1 || ($wells ne "" && $wells ne "VSS")}]
+    if {$deep && "VDD" ni $over} { lappend over VDD }
+
+    # vertical plan
+    set edge [expr {0.4 + ($deep ? $dnw_inset : 0)}]
+    set fw [lindex $shapes 0 2]
+    set length [lindex $shapes 0 3]
+    switch $kind {
+        nfet { set lower [expr {$fw / 2}]; set gate_y [expr {$fw / 2 + 0.275}]; set upper [expr {$gate_y + 0.2}] }
+        pfet { set lower [expr {$fw / 2}]; set gate_y [expr {$fw / 2 + 0.32}]; set upper [expr {$gate_y + 0.2}] }
+        res { set lower [expr {$length / 2 + 2.1}]; set upper $lower }
+        cap { set lower [expr {$length / 2 + 3.2}]; set upper [expr {$length / 2 + 0.2}] }
+    }
+    set y [expr {$edge + $margin}]
+    set tracks {}
+    foreach net $below { lappend tracks [list $net [expr {$y + $pitch / 2}] $track]; set y [expr {$y + $pitch}] }
+    if {$below ne ""} { set y [expr {$y + 0.6}] }
+    set center [expr {$y + $lower}]
+    set y [expr {$center + $upper + 0.6}]
+    foreach net $top { lappend tracks [list $net [expr {$y + $pitch / 2}] $track]; set y [expr {$y + $pitch}] }
+    set ring_top [expr {$y + $margin}]
+    set height [expr {$ring_top + $edge}]
+    if {$over ne ""} {
+        set spacing [expr {($fw - 0.8) / [llength $over]}]
+        set width [expr {min($track, 0.55 * $spacing)}]
+        set k 0
+        foreach net $over {
+            lappend tracks [list $net [expr {$center - $fw / 2 + 0.4 + ($k + 0.5) * $spacing}] $width]
+            incr k
+        }
+    }
+
+    # horizontal plan, a pocket of isolated p-well for each run of units on one body
+    set x [expr {$edge + $margin}]
+    set pockets {}
+    set previous ""
+    set placed {}
+    foreach shape $shapes {
+        lassign $shape kind cell a b u
+        set well [expr {$kind eq "nfet" && $deep ? [lindex $shape 7] : $body}]
+        switch $kind {
+            nfet - pfet { set width [expr {$u * ($b + 0.29) + 0.29}] }
+            res { set width $a }
+            cap { set width [expr {$a + 1.86}] }
+        }
+        if {$previous ne "" && $well ne [lindex $pockets end 0]} {
+            lset pockets end 2 [expr {$previous + $margin}]
+            set x [expr {$previous + $margin + $pocket_gap + $margin}]
+        } elseif {$previous ne ""} {
+            set x [expr {$previous + ($kind eq "cap" ? $cap_gap : $unit_gap)}]
+        }
+        if {$previous eq "" || $well ne [lindex $pockets end 0]} {
+            lappend pockets [list $well [expr {$x - $margin}] 0]
+        }
+        lappend placed [expr {$x + $width / 2}]
+        set previous [expr {$x + $width}]
+    }
+    lset pockets end 2 [expr {$previous + $margin}]
+    set row_width [expr {$previous + $margin + $edge}]
+
+    load $name -silent
+
+    # wells and rings
+    set rings {}
+    if {$deep} {
+        foreach pocket $pockets {
+            lassign $pocket well left right
+            rect pwell [expr {$left - 0.3}] [expr {$edge - 0.3}] [expr {$right + 0.3}] [expr {$ring_top + 0.3}]
+        }
+        foreach pocket [lrange $pockets 1 end] previous [lrange $pockets 0 end-1] {
+            rect nwell [expr {[lindex $previous 2] + 0.64}] 0.4 [expr {[lindex $pocket 1] - 0.64}] [expr {$height - 0.4}]
+        }
+        box values 0.4um 0.4um [g [expr {$row_width - 0.4}]]um [g [expr {$height - 0.4}]]um
+        sky130::deep_nwell_draw
+        lappend rings [list VDD 0.37 0.37 [expr {$height - 0.37}]]
+    }
+    if {$kind ne "cap"} {
+        foreach pocket $pockets {
+            lassign $pocket well left right
+            box values [g $left]um [g $edge]um [g $right]um [g $ring_top]um
+            if {$kind eq "pfet"} { sky130::nwell_draw } else { sky130::subconn_guard_draw }
+            lappend rings [list $well $left $edge $ring_top]
+        }
+    }
+    foreach ring $rings {
+        lassign $ring net x y1 y2
+        box values [g [expr {$x - 0.085}]]um [g [expr {$y1 + 0.3}]]um [g [expr {$x + 0.085}]]um [g [expr {$y2 - 0.3}]]um
+        sky130::mcon_draw vert
+        foreach t $tracks { lassign $t tnet ty tw; if {$tnet eq $net} { via1 $x $ty [expr {$tw - 0.1}] } }
+    }
+
+    # units and their wires
+    foreach shape $shapes cx $placed {
+        lassign $shape kind cell a b u columns high low
+        place $cell $cx $center
+        switch $kind {
+            nfet - pfet {
+                set width [expr {$u * ($b + 0.29) + 0.29}]
+                set left [expr {$cx - $width / 2}]
+                foreach net $columns k [lsearch -all $columns *] {
+                    set col [expr {$left + 0.145 + $k * ($b + 0.29)}]
+                    foreach t $tracks { lassign $t tnet ty tw; if {$tnet eq $net && $ty < $center + $fw / 2} { via1 $col $ty [expr {$tw - 0.1}] } }
+                }
+                set gy [expr {$center + $gate_y}]
+                rect m1 [expr {$left + 0.31}] [expr {$gy - 0.115}] [expr {$left + $width - 0.31}] [expr {$gy + 0.115}]
+                if {$high eq ""} {
+                    rect m1 [expr {$left + 0.03}] [expr {$center + $fw / 2 - 0.5}] [expr {$left + $width - 0.03}] [expr {$gy + 0.115}]
+                } else {
+                    foreach t $tracks { lassign $t tnet ty tw; if {$tnet eq $high && $ty > $gy} {
+                        rect m1 [expr {$cx - 0.15}] $gy [expr {$cx + 0.15}] [expr {$ty + $tw / 2}]
+                        via1 $cx $ty [expr {$tw - 0.1}]
+                    } }
+                }
+            }
+            res {
+                set pad [expr {$b / 2 + 1.0}]
+                foreach t $tracks { lassign $t tnet ty tw
+                    if {$tnet eq $high && $ty > $center} {
+                        rect m1 [expr {$cx - 0.25}] [expr {$center + $pad}] [expr {$cx + 0.25}] [expr {$ty + $tw / 2}]
+                        via1 $cx $ty [expr {$tw - 0.1}]
+                    }
+                    if {$tnet eq $low && $ty < $center} {
+                        rect m1 [expr {$cx - 0.25}] [expr {$ty - $tw / 2}] [expr {$cx + 0.25}] [expr {$center - $pad}]
+                        via1 $cx $ty [expr {$tw - 0.1}]
+                    }
+                }
+            }
+            cap {
+                # both plates leave on metal4 and drop to metal3 clear of the cap, top plate at the middle, bottom plate at its via column
+                set foot [expr {$center - $b / 2}]
+                foreach net [list $high $low] x [list [expr {$cx - 0.73}] [expr {$cx + $a / 2 + 0.67}]] {
+                    rect m4 [expr {$x - 0.5}] [expr {$foot - 3}] [expr {$x + 0.5}] [expr {$foot + 1}]
+                    rect m3 [expr {$x - 0.5}] [expr {$foot - 3}] [expr {$x + 0.5}] [expr {$foot - 2}]
+                    rect via3 [expr {$x - 0.4}] [expr {$foot - 2.9}] [expr {$x + 0.4}] [expr {$foot - 2.2}]
+                    foreach t $tracks { lassign $t tnet ty tw
+                        if {$tnet eq $net} {
+                            rect m3 [expr {$x - 0.5}] [expr {$ty - $tw / 2}] [expr {$x + 0.5}] [expr {$foot - 2}]
+                            via2 $x $ty [expr {$tw - 0.1}]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    foreach t $tracks { lassign $t net y w; rect m2 0 [expr {$y - $w / 2}] $row_width [expr {$y + $w / 2}] }
+    save $name
+    return [list $row_width $height $tracks [expr {$deep ? "deep" : ($kind eq "pfet" ? "nwell" : "plain")}]]
+}
+
+# rows stacked with the deep n-well and n-well spacings
+set placed {}
+set y 0
+set last ""
+foreach groups $rows {
+    set name row[llength $placed]
+    lassign [row $name $groups] width height tracks class
+    if {$last ne ""} {
+        set pair [lsort [list $last $class]]
+        set y [expr {$y + ($pair eq {deep deep} ? 5.6 : ("deep" in $pair ? 4.2 : 1.0))}]
+    }
+    lappend placed [list $name $y $tracks]
+    set y [expr {$y + $height}]
+    set last $class
+}
+
+# a vertical metal3 trunk for each net on more than one track, packed into lanes left of the rows
+set spans {}
+foreach entry $placed {
+    lassign $entry name y0 tracks
+    foreach t $tracks { dict lappend spans [lindex $t 0] [expr {$y0 + [lindex $t 1]}] }
+}
+set trunks {}
+foreach net [dict keys $spans] {
+    set ys [lsort -real [dict get $spans $net]]
+    if {[llength $ys] > 1 || $net in $ports} { lappend trunks [list $net [lindex $ys 0] [lindex $ys end]] }
+}
+set lanes {}
+set lane_of {}
+foreach trunk [lsort -real -index 1 $trunks] {
+    lassign $trunk net low high
+    set k 0
+    while {$k < [llength $lanes] && [lindex $lanes $k] > $low - 3} { incr k }
+    if {$k == [llength $lanes]} { lappend lanes $high } else { lset lanes $k $high }
+    dict set lane_of $net [expr {1.0 + $k * $lane}]
+}
+set x0 [expr {[llength $lanes] * $lane + 2.0}]
+
+load sb_core -silent
+foreach entry $placed {
+    lassign $entry name y0 tracks
+    place $name $x0 $y0
+    foreach t $tracks {
+        lassign $t net y w
+        if {![dict exists $lane_of $net]} { continue }
+        set x [dict get $lane_of $net]
+        rect m2 [expr {$x - 0.4}] [expr {$y0 + $y - $w / 2}] [expr {$x0 + 0.1}] [expr {$y0 + $y + $w / 2}]
+        via2 $x [expr {$y0 + $y}] [expr {$w - 0.1}]
+    }
+}
+foreach trunk $trunks {
+    lassign $trunk net low high
+    set x [dict get $lane_of $net]
+    rect m3 [expr {$x - 0.4}] [expr {$low - 0.5}] [expr {$x + 0.4}] [expr {max($high + 0.5, $low + 2)}]
+}
+
+# ports on their trunks
+foreach net $ports {
+    set x [dict get $lane_of $net]
+    set low [lindex [lsearch -inline -index 0 $trunks $net] 1]
+    box values [g [expr {$x - 0.4}]]um [g [expr {$low - 0.5}]]um [g [expr {$x + 0.4}]]um [g [expr {$low + 0.3}]]um
+    label $net c metal3
+    port make [expr {[lsearch $ports $net] + 1}]
+}
+save sb_core
+gds write sb_core.gds
+quit -noprompt
