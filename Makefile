@@ -16,9 +16,10 @@ tone: setup
 sim: setup
 	signoff sim signoff/speedbalun.toml $(BENCH) --corner $(CORNER)
 
-# sb_core from the kit's device generators, into build/layout
+# sb_core from the kit's device generators, into build/layout; magic exits 0 after a script error, so the target tests its output
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sb_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sb_core.tcl </dev/null
+	test -f build/layout/sb_core.mag
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

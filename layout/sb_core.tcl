@@ -1,5 +1,7 @@
-# sizes as in ip/sb_gm.spice and ip/sb_core.spice: total w, l and fingers, then fingers per placed unit
+# sizes as in the sb_gm and sb_core schematics: total w, l and fingers, then fingers per placed unit
 # res_high_po: w, l and segments in series; cap_mim_m3_1: w and l
+# each res_high_po instance has its own head resistance, so in the kit's model a resistor split in two series
+# halves is 18 to 27% higher than the schematic's single instance; resistors stay whole until the schematic splits them too
 set sizes {
     follower     {nfet 280  0.7  14 7}
     sink         {nfet 200  2    10 2}
@@ -10,9 +12,9 @@ set sizes {
     source       {pfet 100  2    5  1}
     copy         {nfet 100  0.5  5  1}
     mirror       {pfet 80   0.35 8  2}
-    bottomres    {res  2.85 3.4  2}
-    copyres      {res  2.85 4.5  2}
-    mirrorres    {res  2.85 6    2}
+    bottomres    {res  2.85 3.4  1}
+    copyres      {res  2.85 4.5  1}
+    mirrorres    {res  2.85 6    1}
     compensation {cap  20   20}
 }
 
@@ -40,7 +42,7 @@ foreach {name drain gate} {diode_main pgm pgm mirror_ln LN pgm diode_replica pgr
     add res_$name mirrorres [list VDD m_$name]
 }
 
-# rows from the bottom; the units of each group are interleaved in mirrored order, with a dummy at each row end
+# rows from the bottom; the units of each group are interleaved in mirrored order, with a one-finger dummy at each row end
 set rows {
     {{bottomres_main bottomres_replica}}
     {{copyres_lp copyres_pm copyres_ln copyres_pr}}
@@ -123,6 +125,10 @@ proc interleave {group counts} {
 
 file delete -force build/layout
 file mkdir build/layout
+dict for {size entry} $sizes {
+    lassign $entry kind a b nf u
+    if {$kind in {nfet pfet} && $nf % $u} { error "$size: $nf fingers do not split into units of $u" }
+}
 cd build/layout
 snap internal
 
@@ -162,7 +168,7 @@ proc row {name groups} {
         switch $kind {
             nfet - pfet {
                 lassign $nets d gate s well
-                if {$dummy} { lassign [list $well $well ""] d s gate }
+                if {$dummy} { lassign [list $well $well "" 1] d s gate u }
                 set columns {}
                 for {set k 0} {$k <= $u} {incr k} { lappend columns [expr {$k % 2 ? $s : $d}] }
                 set fw [expr {double($a) / $nf}]
