@@ -132,7 +132,7 @@ dict for {size entry} $sizes {
 cd build/layout
 snap internal
 
-# one cell per row, its ring at the bottom left; returns width, height and tracks {net y width}
+# one cell per row, its ring at the bottom left; returns width, height, tracks {net y width} and well class
 proc row {name groups} {
     global sizes devices track pitch margin unit_gap cap_gap pocket_gap dnw_inset
 
