@@ -19,12 +19,12 @@ op
 
 * alive check
 let bias_ua = 1e6*abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-let cell_ua = 1e6*abs(@m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let cell_ua = 200*v(xdut.xcore.xmain_sb)/v(nrefb)
 let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
 echo "bias_ua = $&bias_ua"
 echo "cell_ua = $&cell_ua"
 echo "cm_error_mv = $&cm_error_mv"
-let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 100) & (cell_ua lt 400) & (abs(cm_error_mv) lt 50)
+let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 130) & (cell_ua lt 460) & (abs(cm_error_mv) lt 50)
 
 if alive
   * six runs: voltage and current injection in each loop

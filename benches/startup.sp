@@ -7,12 +7,12 @@ XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.xcore.xmain_sb) v(nrefb)
 tran 5n 20u 0 5n
 
 * settled values over the last microsecond, each within its window
 let bias = abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-let cell = abs(@m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let cell = 200e-6*v(xdut.xcore.xmain_sb)/v(nrefb)
 let common = (v(outp) + v(outn))/2 - v(vcm)
 meas tran bias_end avg bias from=19u to=20u
 meas tran cell_end avg cell from=19u to=20u
@@ -23,7 +23,7 @@ let cm_error_mv = 1e3*cm_end
 echo "bias_ua = $&bias_ua"
 echo "cell_ua = $&cell_ua"
 echo "cm_error_mv = $&cm_error_mv"
-let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 100) & (cell_ua lt 400) & (abs(cm_error_mv) lt 50)
+let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 130) & (cell_ua lt 460) & (abs(cm_error_mv) lt 50)
 
 if alive
   * last time either current lies more than 10 % from its settled value

@@ -7,12 +7,12 @@ XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
 
 .control
 set num_threads=1
-save v(in) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(in) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.xcore.xmain_sb) v(nrefb)
 tran 0.5n 7u 0 0.5n
 
 * alive check over the analysed window
 let bias = abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-let cell = abs(@m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
+let cell = 200e-6*v(xdut.xcore.xmain_sb)/v(nrefb)
 let common = (v(outp) + v(outn))/2 - v(vcm)
 meas tran bias_end avg bias from=6u to=7u
 meas tran cell_end avg cell from=6u to=7u
@@ -23,7 +23,7 @@ let cm_error_mv = 1e3*cm_end
 echo "bias_ua = $&bias_ua"
 echo "cell_ua = $&cell_ua"
 echo "cm_error_mv = $&cm_error_mv"
-let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 100) & (cell_ua lt 400) & (abs(cm_error_mv) lt 50)
+let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 130) & (cell_ua lt 460) & (abs(cm_error_mv) lt 50)
 
 * the waveform is written only for a live circuit, so a dead one gives the post script nothing to read
 if alive

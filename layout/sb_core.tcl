@@ -3,38 +3,41 @@
 # each res_high_po instance has its own head resistance, so in the kit's model a resistor split in two series
 # halves is 18 to 27% higher than the schematic's single instance; resistors stay whole until the schematic splits them too
 set sizes {
-    follower     {nfet 280  0.7  14 7}
-    sink         {nfet 200  2    10 2}
-    compn        {nfet 800  1    40 10}
-    compp        {pfet 800  0.35 40 4}
-    bottom       {nfet 125  0.5  5  1}
-    flipped      {nfet 10   0.5  1  1}
-    source       {pfet 100  2    5  1}
-    copy         {nfet 100  0.5  5  1}
-    mirror       {pfet 80   0.35 8  2}
-    bottomres    {res  2.85 3.4  1}
-    copyres      {res  2.85 4.5  1}
-    mirrorres    {res  2.85 6    1}
-    compensation {cap  20   20}
+    follower     {nfet 560  0.7   28 7}
+    sink         {nfet 200  3     10 2}
+    compn        {nfet 1600 1     80 20}
+    compp        {pfet 1200 0.35  60 6}
+    bottom       {nfet 250  0.5   10 2}
+    flipped      {nfet 5    0.5   1  1}
+    source       {pfet 100  2     5  1}
+    copy         {nfet 200  0.5   10 2}
+    cascode      {nfet 100  0.5   5  1}
+    mirror       {pfet 240  0.35  24 6}
+    bottomres    {res  5.73 17.44 1}
+    copyres      {res  5.73 10.29 1}
+    mirrorres    {res  5.73 13.31 1}
+    compensation {cap  23   23}
 }
 
 # devices: size and terminals (d g s b, or the two ends with a cap's top plate first)
 set devices {}
 proc add {name size nets} { dict set ::devices $name [list $size $nets] }
-foreach {cell in} {main IN replica REF} {
+# the main cell's flipped follower drains into HM, joined to GM at the level above
+foreach {cell in g h} {main IN GM HM replica REF g_replica g_replica} {
     add follower_$cell follower [list VDD $in inl_$cell inl_$cell]
     add sink_$cell sink [list inl_$cell NB VSS VSS]
     add compn_$cell compn [list VDD VB s_$cell s_$cell]
     add compp_$cell compp [list b_$cell inl_$cell s_$cell VDD]
-    add bottom_$cell bottom [list b_$cell g_$cell sb_$cell VSS]
-    add bottomres_$cell bottomres [list sb_$cell VSS]
-    add flipped_$cell flipped [list g_$cell NC b_$cell VSS]
-    add source_$cell source [list g_$cell PB VDD VDD]
-    add compensation_$cell compensation [list g_$cell VSS]
+    add bottom_$cell bottom [list b_$cell $g sb_$cell VSS]
+    add bottomres_${cell}_a bottomres [list sb_$cell VSS]
+    add bottomres_${cell}_b bottomres [list sb_$cell VSS]
+    add flipped_$cell flipped [list $h NC b_$cell VSS]
+    add source_$cell source [list $g PB VDD VDD]
+    add compensation_$cell compensation [list $g VSS]
 }
-foreach {side cell drain} {lp main LP pm main pgm ln replica LN pr replica pgr} {
-    add copy_$side copy [list c_$side g_$cell s_$side VSS]
-    add cascode_$side copy [list $drain NC c_$side VSS]
+foreach {side g drain} {lp GM LP pm GM pgm ln g_replica LN pr g_replica pgr} {
+    add copy_$side copy [list c_$side $g s_$side VSS]
+    add cascode_$side cascode [list $drain NC c_$side VSS]
     add copyres_$side copyres [list s_$side VSS]
 }
 foreach {name drain gate} {diode_main pgm pgm mirror_ln LN pgm diode_replica pgr pgr mirror_lp LP pgr} {
@@ -44,7 +47,7 @@ foreach {name drain gate} {diode_main pgm pgm mirror_ln LN pgm diode_replica pgr
 
 # rows from the bottom; the units of each group are interleaved in mirrored order, with a one-finger dummy at each row end
 set rows {
-    {{bottomres_main bottomres_replica}}
+    {{bottomres_main_a bottomres_replica_a bottomres_replica_b bottomres_main_b}}
     {{copyres_lp copyres_pm copyres_ln copyres_pr}}
     {{res_diode_main res_mirror_ln res_diode_replica res_mirror_lp}}
     {{copy_lp copy_pm copy_ln copy_pr}}
@@ -58,7 +61,7 @@ set rows {
     {{diode_main mirror_ln diode_replica mirror_lp}}
     {{compensation_main compensation_replica}}
 }
-set ports {VDD VSS IN REF VB NB NC PB LP LN}
+set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM}
 
 # geometry in um
 set track 0.6

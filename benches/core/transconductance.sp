@@ -19,17 +19,18 @@ XDC NC NC NX 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2
 XRC NX 0 0 sky130_fd_pr__res_high_po w=0.69 l=23
 
 * vb from a 1/40 copy of one cell's follower and composite at ref, 5 uA for the composite's 200 uA
-XVF VDD REF VL VL sky130_fd_pr__nfet_01v8_lvt w=7 l=0.7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XVS VL NB 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVF VDD REF VL VL sky130_fd_pr__nfet_01v8_lvt w=14 l=0.7 nf=1 ad=4.06 as=4.06 pd=28.6 ps=28.6
+XVS VL NB 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Ivb VDD VB 5u
-XVN VB VB VS VS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XVP 0 VL VS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XVN VB VB VS VS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=11.6 as=11.6 pd=81 ps=81
+XVP 0 VL VS VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=8.7 as=8.7 pd=61 ps=61
 
 * outputs held near the load's common mode
 Vlp LP 0 0.9
 Vln LN 0 0.9
 
-XDUT VDDC 0 IN REF VB NB NC PB LP LN sb_core
+* the main cell's flipped-follower loop closed as at the top level
+XDUT VDDC 0 IN REF VB NB NC PB LP LN GM GM sb_core
 
 .control
 set num_threads=1
