@@ -21,27 +21,34 @@ Attempt 2. The input follower (280/0.7), the composite (800/1 and 800/0.35), the
 
 The kit's own mismatch constants are larger than the plan's figures: 5.46 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, each for one device. With them the sensitivity run of attempt 2 sums to 4.45 mV, against 6.03 mV in the mismatch run. The PMOS devices then weigh most: the composite PMOS gives 1.45 mV from each cell, the PMOS mirrors 1.0 mV each, and the buffers' PMOS follower and source 0.75 mV each. A third attempt must cut the variance by about 2.8 at once, which the phase error now allows (under 0.5 degrees) but the copy and composite margins, already near 100 mV at the corners, do not.
 
-Attempt 3. The budget is a 3.2 mV output sigma, so 10.2 mV2 of variance, against a 4 mV limit. The shares were measured, not estimated from thresholds. An operating-point deck of the whole circuit at tt with the kit's mismatch models was run over 200 fixed seeds, first as it stands and then once for each device group with that group's mismatch removed. The group's instances got mult=1e6, which the kit's device subcircuits use only in their mismatch terms, so the operating point does not move and every other draw stays the same. The share of a group is the variance that disappears. The same deck reproduces the offset bench's 30-sample figure of the first cut (6.03 mV).
+Attempt 3. The budget is a 3.2 mV output sigma, so 10.2 mV2 of variance, against a 4 mV limit. The shares were measured, not estimated from thresholds. An operating-point deck of the whole circuit at tt with the kit's mismatch models (benches/harness.spice, IN = REF) was run over 200 fixed seeds, once as it stands and once for each device group with every other group's mismatch switched off. The other groups' instances got mult=1e6, which the kit's device subcircuits use only in their mismatch terms, so the operating point does not move. The same deck reproduces the offset bench's 30-sample figure of the first cut (6.03 mV). The deck was run outside CI and is not committed.
 
-Before the area moves, with the new buffer and level plan in place, the total was 5.44 mV and the resistors dominated:
+The first column is the design with the new buffer and level plan before the area moves, the second the design as committed:
 
-| group | share before | share after |
+| group | before (mV rms) | after (mV rms) |
 |---|---|---|
-| bottom degeneration XRB | 38.2 % | 2.2 % |
-| copy degeneration | 17.0 % | 8.8 % |
-| PMOS mirror degeneration | 11.7 % | 0.3 % |
-| composite PMOS XMP | 8.0 % | 28.4 % |
-| bottom device XMB | 7.9 % | 7.2 % |
-| PMOS mirror devices | 6.3 % | 16.8 % |
-| NMOS copy devices | 4.9 % | 6.3 % |
-| input follower XMF | 3.9 % | 8.4 % |
-| buffers | 2.0 % | 4.4 % |
-| flipped follower XMH, XMI | 1.4 % | 3.4 % |
-| follower sink XMS | 0.6 % | 2.3 % |
-| composite NMOS XMN | 0 | 4.1 % |
-| load resistors, CMFB, bias, cascodes | under 1 % each | under 1 % each |
-| total | 5.44 mV | 3.16 mV |
+| bottom degeneration XRB | 2.83 | 0.53 |
+| copy degeneration | 1.84 | 0.85 |
+| composite PMOS XMP | 1.79 | 1.54 |
+| buffers | 1.66 | 0.76 |
+| PMOS mirror degeneration | 1.64 | 0.68 |
+| bottom device XMB | 1.42 | 1.02 |
+| PMOS mirror devices | 1.34 | 1.17 |
+| flipped follower XMH and its source XMI | 1.18 | 1.10 |
+| NMOS copy devices | 1.04 | 0.72 |
+| input follower XMF | 0.80 | 0.83 |
+| composite NMOS XMN | 0.53 | 0.54 |
+| follower sink XMS | 0.37 | 0.40 |
+| loads, CMFB, bias, cascodes | under 0.2 each | under 0.2 each |
+| all groups together | 5.18 | 2.98 |
 
-The kit models the res_high_po head with a mismatch of 6.3 % over the square root of the width, against 2.06 % over the square root of the area for the body. The 2.85 um wide degeneration resistors of a few hundred Ohms were mostly head, so a longer resistor alone did not help. Every degeneration resistor is now 5.73 um wide at the same value, and the bottom resistor is two of them in parallel. The composite PMOS went from 800 to 1200 um, the PMOS mirrors from 80 to 240 um, the bottom device and the NMOS copies from 125 and 100 um to 250 and 200 um, and the buffer's midpoint sink from 80/1 to 160/2. The composite PMOS was not widened further, because at 1600 um the flipped-follower loop lost its margin and the gain rose by 0.9 dB. The buffer's output source was not enlarged, because that slowed the start-up (see startup-pb-load).
+The kit models the res_high_po head with a mismatch of 6.3 % over the square root of the width, against 2.06 % over the square root of the area for the body. The 2.85 um wide degeneration resistors of a few hundred Ohms were mostly head, so a longer resistor alone did not help. Every degeneration resistor is now 5.73 um wide at the same value, and the bottom resistor is two of them in parallel. The composite PMOS went from 800 to 1200 um, the PMOS mirrors from 80 to 240 um, the bottom device and the NMOS copies from 125 and 100 um to 250 and 200 um, the buffer's midpoint sink from 80/1 to 160/2, and the buffer's output source got 0.2 V of degeneration from its own reference line (see buffer-source-mismatch). The composite PMOS was not widened further, because at 1600 um the flipped-follower loop lost its margin and the gain rose by 0.9 dB. The buffer's output source was not enlarged, because that slowed the start-up (see startup-pb-load).
 
-Result on the schematic: 3.43 mV over the 30 samples of the offset_sigma row (`signoff run signoff/speedbalun.toml`, met against 4 mV, above the 3.2 mV target), 3.16 mV over 200 samples of the offset bench (`signoff sim signoff/speedbalun.toml offset --samples 200`, seeds of the row), and 2.97 mV over 200 samples with another draw (`--seed 7`). The last two were run outside CI. The composite PMOS and the PMOS mirrors now carry 45 % of the variance, and the next cut would have to come from them at a cost in bandwidth and phase error.
+| run | netlist | samples | sigma (mV) |
+|---|---|---|---|
+| `signoff run signoff/speedbalun.toml` at commit eefe20e | schematic | 30, the row's seeds | 2.68 |
+| `signoff run signoff/speedbalun.toml` at commit fe4981a | core extracted | 30, the row's seeds | 3.16 |
+| `signoff sim signoff/speedbalun.toml offset --samples 200` at commit fe4981a | core extracted | 200 | 3.36 |
+| `signoff sim signoff/speedbalun.toml offset --samples 200 --seed 7` at commit fe4981a | core extracted | 200, another draw | 2.98 |
+
+The last two were run outside CI. The row is met at 4 mV, and the 200-sample figures lie at the 3.2 mV target. The extracted core draws each finger's mismatch apart, so its samples differ from the schematic's while their spread is the same in expectation. The composite PMOS, the PMOS mirrors, the bottom device and the flipped follower now carry about two thirds of the variance, and the next cut would have to come from them at a cost in bandwidth, phase error and start-up.
