@@ -5,7 +5,7 @@
 set sizes {
     follower     {nfet 560  0.7   28 7}
     sink         {nfet 200  3     10 2}
-    compn        {nfet 1600 1     80 20}
+    compn        {nfet 1600 1     80 10}
     compp        {pfet 1200 0.35  60 6}
     bottom       {nfet 250  0.5   10 2}
     flipped      {nfet 5    0.5   1  1}
@@ -45,21 +45,31 @@ foreach {name drain gate} {diode_main pgm pgm mirror_ln LN pgm diode_replica pgr
     add res_$name mirrorres [list VDD m_$name]
 }
 
-# rows from the bottom; the units of each group are interleaved in mirrored order, with a one-finger dummy at each row end
-set rows {
-    {{bottomres_main_a bottomres_replica_a bottomres_replica_b bottomres_main_b}}
-    {{copyres_lp copyres_pm copyres_ln copyres_pr}}
-    {{res_diode_main res_mirror_ln res_diode_replica res_mirror_lp}}
-    {{copy_lp copy_pm copy_ln copy_pr}}
-    {{cascode_lp cascode_pm cascode_ln cascode_pr}}
-    {{bottom_main bottom_replica}}
-    {{flipped_main flipped_replica}}
-    {{sink_main sink_replica}}
-    {{follower_main follower_replica}}
-    {{compn_main compn_replica}}
-    {{compp_main compp_replica} {source_main source_replica}}
-    {{diode_main mirror_ln diode_replica mirror_lp}}
-    {{compensation_main compensation_replica}}
+# rows from the bottom in two stacks, left and right of the trunk channel
+# the units of each group are interleaved in mirrored order, with a one-finger dummy at each row end;
+# a group ending in part/parts is one of several rows that share its units, every odd part in reversed order
+set stacks {
+    left {
+        {{sink_main sink_replica}}
+        {{follower_main follower_replica}}
+        {{compp_main compp_replica 1/2}}
+        {{compp_main compp_replica 0/2} {source_main source_replica}}
+        {{compn_main compn_replica 0/4}}
+        {{compn_main compn_replica 1/4}}
+        {{compn_main compn_replica 2/4}}
+        {{compn_main compn_replica 3/4}}
+    }
+    right {
+        {{res_diode_main res_mirror_ln res_diode_replica res_mirror_lp}}
+        {{diode_main mirror_ln diode_replica mirror_lp}}
+        {{cascode_lp cascode_pm cascode_ln cascode_pr}}
+        {{copy_lp copy_pm copy_ln copy_pr}}
+        {{copyres_lp copyres_pm copyres_ln copyres_pr}}
+        {{compensation_main compensation_replica}}
+        {{bottom_main bottom_replica}}
+        {{flipped_main flipped_replica}}
+        {{bottomres_main_a bottomres_replica_a bottomres_replica_b bottomres_main_b}}
+    }
 }
 set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM}
 
@@ -79,16 +89,25 @@ proc rect {layer x1 y1 x2 y2} {
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
 }
-proc via1 {x y h} {
+# a via that reaches a row's track of net also sets how far that track runs from the channel
+proc reach {net x} {
+    if {$net ne "" && (![dict exists $::reach $net] || [dict get $::reach $net] < $x)} { dict set ::reach $net $x }
+}
+proc via1 {x y h {net ""}} {
+    reach $net $x
     rect m1 [expr {$x - 0.13}] [expr {$y - $h / 2 - 0.06}] [expr {$x + 0.13}] [expr {$y + $h / 2 + 0.06}]
     rect via1 [expr {$x - 0.13}] [expr {$y - $h / 2}] [expr {$x + 0.13}] [expr {$y + $h / 2}]
 }
-proc via2 {x y h} {
+proc via2 {x y h {net ""}} {
+    reach $net $x
     rect via2 [expr {$x - 0.3}] [expr {$y - $h / 2}] [expr {$x + 0.3}] [expr {$y + $h / 2}]
 }
-proc place {cell x y} {
+proc via3 {x y h} {
+    rect via3 [expr {$x - 0.3}] [expr {$y - $h / 2}] [expr {$x + 0.3}] [expr {$y + $h / 2}]
+}
+proc place {cell x y {orientation 0}} {
     box values [g $x]um [g $y]um [g $x]um [g $y]um
-    getcell $cell child 0 0
+    getcell $cell $orientation child 0 0
 }
 
 # one generator cell per unit geometry
@@ -142,12 +161,18 @@ proc row {name groups} {
     # units in order, a dummy at each end
     set units {}
     foreach group $groups {
+        lassign {0 1} part parts
+        if {[regexp {^(\d+)/(\d+)$} [lindex $group end] -> part parts]} { set group [lrange $group 0 end-1] }
+        if {$part % 2} { set group [lreverse $group] }
         set counts {}
+        set seen {}
         foreach device $group {
             lassign [dict get $sizes [lindex [dict get $devices $device] 0]] kind a b nf u
-            lappend counts [expr {$kind in {nfet pfet} ? $nf / $u : ($kind eq "res" ? $nf : 1)}]
+            set count [expr {$kind in {nfet pfet} ? $nf / $u : ($kind eq "res" ? $nf : 1)}]
+            if {$count % $parts} { error "$device: $count units do not fold into $parts rows" }
+            lappend counts [expr {$count / $parts}]
+            dict set seen $device [expr {$part * $count / $parts}]
         }
-        set seen {}
         foreach device [interleave $group $counts] {
             dict incr seen $device
             lappend units [list $device [expr {[dict get $seen $device] - 1}]]
@@ -271,6 +296,7 @@ proc row {name groups} {
     set row_width [expr {$previous + $margin + $edge}]
 
     load $name -silent
+    set ::reach {}
 
     # wells and rings
     set rings {}
@@ -298,7 +324,7 @@ proc row {name groups} {
         lassign $ring net x y1 y2
         box values [g [expr {$x - 0.085}]]um [g [expr {$y1 + 0.3}]]um [g [expr {$x + 0.085}]]um [g [expr {$y2 - 0.3}]]um
         sky130::mcon_draw vert
-        foreach t $tracks { lassign $t tnet ty tw; if {$tnet eq $net} { via1 $x $ty [expr {$tw - 0.1}] } }
+        foreach t $tracks { lassign $t tnet ty tw; if {$tnet eq $net} { via1 $x $ty [expr {$tw - 0.1}] $net } }
     }
 
     # units and their wires
@@ -311,7 +337,7 @@ proc row {name groups} {
                 set left [expr {$cx - $width / 2}]
                 foreach net $columns k [lsearch -all $columns *] {
                     set col [expr {$left + 0.145 + $k * ($b + 0.29)}]
-                    foreach t $tracks { lassign $t tnet ty tw; if {$tnet eq $net && $ty < $center + $fw / 2} { via1 $col $ty [expr {$tw - 0.1}] } }
+                    foreach t $tracks { lassign $t tnet ty tw; if {$tnet eq $net && $ty < $center + $fw / 2} { via1 $col $ty [expr {$tw - 0.1}] $net } }
                 }
                 set gy [expr {$center + $gate_y}]
                 rect m1 [expr {$left + 0.31}] [expr {$gy - 0.115}] [expr {$left + $width - 0.31}] [expr {$gy + 0.115}]
@@ -320,7 +346,7 @@ proc row {name groups} {
                 } else {
                     foreach t $tracks { lassign $t tnet ty tw; if {$tnet eq $high && $ty > $gy} {
                         rect m1 [expr {$cx - 0.15}] $gy [expr {$cx + 0.15}] [expr {$ty + $tw / 2}]
-                        via1 $cx $ty [expr {$tw - 0.1}]
+                        via1 $cx $ty [expr {$tw - 0.1}] $high
                     } }
                 }
             }
@@ -329,11 +355,11 @@ proc row {name groups} {
                 foreach t $tracks { lassign $t tnet ty tw
                     if {$tnet eq $high && $ty > $center} {
                         rect m1 [expr {$cx - 0.25}] [expr {$center + $pad}] [expr {$cx + 0.25}] [expr {$ty + $tw / 2}]
-                        via1 $cx $ty [expr {$tw - 0.1}]
+                        via1 $cx $ty [expr {$tw - 0.1}] $high
                     }
                     if {$tnet eq $low && $ty < $center} {
                         rect m1 [expr {$cx - 0.25}] [expr {$ty - $tw / 2}] [expr {$cx + 0.25}] [expr {$center - $pad}]
-                        via1 $cx $ty [expr {$tw - 0.1}]
+                        via1 $cx $ty [expr {$tw - 0.1}] $low
                     }
                 }
             }
@@ -347,66 +373,99 @@ proc row {name groups} {
                     foreach t $tracks { lassign $t tnet ty tw
                         if {$tnet eq $net} {
                             rect m3 [expr {$x - 0.5}] [expr {$ty - $tw / 2}] [expr {$x + 0.5}] [expr {$foot - 2}]
-                            via2 $x $ty [expr {$tw - 0.1}]
+                            via2 $x $ty [expr {$tw - 0.1}] $net
                         }
                     }
                 }
             }
         }
     }
-    foreach t $tracks { lassign $t net y w; rect m2 0 [expr {$y - $w / 2}] $row_width [expr {$y + $w / 2}] }
+    # each track runs from the channel side, x = 0, to its last via
+    foreach t $tracks { lassign $t net y w; rect m2 0 [expr {$y - $w / 2}] [expr {[dict get $::reach $net] + 0.5}] [expr {$y + $w / 2}] }
     save $name
     return [list $row_width $height $tracks [expr {$deep ? "deep" : ($kind eq "pfet" ? "nwell" : "plain")}]]
 }
 
-# rows stacked with the deep n-well and n-well spacings
+# each stack from the bottom, with the deep n-well and n-well spacings
 set placed {}
-set y 0
-set last ""
-foreach groups $rows {
-    set name row[llength $placed]
-    lassign [row $name $groups] width height tracks class
-    if {$last ne ""} {
-        set pair [lsort [list $last $class]]
-        set y [expr {$y + ($pair eq {deep deep} ? 5.6 : ("deep" in $pair ? 4.2 : 1.0))}]
+set width {left 0 right 0}
+foreach side {left right} {
+    set y 0
+    set last ""
+    foreach groups [dict get $stacks $side] {
+        set name row[llength $placed]
+        lassign [row $name $groups] row_width height tracks class
+        if {$last ne ""} {
+            set pair [lsort [list $last $class]]
+            set y [expr {$y + ($pair eq {deep deep} ? 5.6 : ("deep" in $pair ? 4.2 : 1.0))}]
+        }
+        lappend placed [list $name $side $y $tracks]
+        dict set width $side [expr {max($row_width, [dict get $width $side])}]
+        set y [expr {$y + $height}]
+        set last $class
     }
-    lappend placed [list $name $y $tracks]
-    set y [expr {$y + $height}]
-    set last $class
 }
 
-# a vertical metal3 trunk for each net on more than one track, packed into lanes left of the rows
-set spans {}
+# a vertical metal3 trunk for each net on more than one track; nets of the left stack only take the left lanes,
+# nets of the right stack only the right lanes, and the lanes of one class are shared by trunks with disjoint spans
+set stubs {}
 foreach entry $placed {
-    lassign $entry name y0 tracks
-    foreach t $tracks { dict lappend spans [lindex $t 0] [expr {$y0 + [lindex $t 1]}] }
+    lassign $entry name side y0 tracks
+    foreach t $tracks { dict lappend stubs [lindex $t 0] [list $side [expr {$y0 + [lindex $t 1]}]] }
 }
 set trunks {}
-foreach net [dict keys $spans] {
-    set ys [lsort -real [dict get $spans $net]]
-    if {[llength $ys] > 1 || $net in $ports} { lappend trunks [list $net [lindex $ys 0] [lindex $ys end]] }
+foreach net [dict keys $stubs] {
+    set ys [lsort -real [lmap stub [dict get $stubs $net] { lindex $stub 1 }]]
+    set sides [lsort -unique [lmap stub [dict get $stubs $net] { lindex $stub 0 }]]
+    if {[llength $sides] > 1} { set sides both }
+    if {[llength $ys] > 1 || $net in $ports} { lappend trunks [list $net [lindex $ys 0] [lindex $ys end] $sides] }
 }
-set lanes {}
 set lane_of {}
-foreach trunk [lsort -real -index 1 $trunks] {
-    lassign $trunk net low high
-    set k 0
-    while {$k < [llength $lanes] && [lindex $lanes $k] > $low - 3} { incr k }
-    if {$k == [llength $lanes]} { lappend lanes $high } else { lset lanes $k $high }
-    dict set lane_of $net [expr {1.0 + $k * $lane}]
+set count 0
+foreach class {left both right} {
+    set lanes {}
+    set index {}
+    foreach trunk [lsort -real -index 1 $trunks] {
+        lassign $trunk net low high sides
+        if {$sides ne $class} { continue }
+        set k 0
+        while {$k < [llength $lanes] && [lindex $lanes $k] > $low - 3} { incr k }
+        if {$k == [llength $lanes]} { lappend lanes $high } else { lset lanes $k $high }
+        dict set index $net $k
+    }
+    dict for {net k} $index {
+        if {$class eq "right"} { set k [expr {[llength $lanes] - 1 - $k}] }
+        dict set lane_of $net [expr {[dict get $width left] + 1.0 + ($count + $k) * $lane}]
+    }
+    incr count [llength $lanes]
 }
-set x0 [expr {[llength $lanes] * $lane + 2.0}]
+# left rows are mirrored, so that every row has its track ends at the channel
+set channel_left [dict get $width left]
+set channel_right [expr {$channel_left + 1.0 + ($count - 1) * $lane + 3.0}]
 
+# left stubs on metal2; right stubs step up to metal4 at the channel's edge and cross the channel over the trunks
 load sb_core -silent
 foreach entry $placed {
-    lassign $entry name y0 tracks
-    place $name $x0 $y0
+    lassign $entry name side y0 tracks
+    if {$side eq "left"} { place $name $channel_left $y0 h } else { place $name $channel_right $y0 }
     foreach t $tracks {
         lassign $t net y w
         if {![dict exists $lane_of $net]} { continue }
         set x [dict get $lane_of $net]
-        rect m2 [expr {$x - 0.4}] [expr {$y0 + $y - $w / 2}] [expr {$x0 + 0.1}] [expr {$y0 + $y + $w / 2}]
-        via2 $x [expr {$y0 + $y}] [expr {$w - 0.1}]
+        set y [expr {$y0 + $y}]
+        set y1 [expr {$y - $w / 2}]
+        set y2 [expr {$y + $w / 2}]
+        if {$side eq "left"} {
+            rect m2 [expr {$channel_left - 0.1}] $y1 [expr {$x + 0.4}] $y2
+            via2 $x $y [expr {$w - 0.1}]
+        } else {
+            rect m2 [expr {$channel_right - 0.9}] $y1 [expr {$channel_right + 0.1}] $y2
+            via2 [expr {$channel_right - 0.6}] $y [expr {$w - 0.1}]
+            rect m3 [expr {$channel_right - 1.9}] $y1 [expr {$channel_right - 0.3}] $y2
+            via3 [expr {$channel_right - 1.6}] $y [expr {$w - 0.1}]
+            rect m4 [expr {$x - 0.4}] $y1 [expr {$channel_right - 1.3}] $y2
+            via3 $x $y [expr {$w - 0.1}]
+        }
     }
 }
 foreach trunk $trunks {
