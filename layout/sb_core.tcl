@@ -5,7 +5,7 @@
 set sizes {
     follower     {nfet 560  0.7   28 7}
     sink         {nfet 200  3     10 2}
-    compn        {nfet 1600 1     80 10}
+    compn        {nfet 1600 1     80 20}
     compp        {pfet 1200 0.35  60 6}
     bottom       {nfet 250  0.5   10 2}
     flipped      {nfet 5    0.5   1  1}
@@ -50,25 +50,23 @@ foreach {name drain gate} {diode_main pgm pgm mirror_ln LN pgm diode_replica pgr
 # a group ending in part/parts is one of several rows that share its units, every odd part in reversed order
 set stacks {
     left {
-        {{sink_main sink_replica}}
-        {{follower_main follower_replica}}
-        {{compp_main compp_replica 1/2}}
-        {{compp_main compp_replica 0/2} {source_main source_replica}}
         {{compn_main compn_replica 0/4}}
         {{compn_main compn_replica 1/4}}
-        {{compn_main compn_replica 2/4}}
-        {{compn_main compn_replica 3/4}}
+        {{compp_main compp_replica 1/2}}
+        {{compp_main compp_replica 0/2} {source_main source_replica}}
+        {{compensation_main compensation_replica}}
+        {{follower_main follower_replica}}
+        {{sink_main sink_replica}}
     }
     right {
-        {{res_diode_main res_mirror_ln res_diode_replica res_mirror_lp}}
-        {{diode_main mirror_ln diode_replica mirror_lp}}
-        {{cascode_lp cascode_pm cascode_ln cascode_pr}}
-        {{copy_lp copy_pm copy_ln copy_pr}}
-        {{copyres_lp copyres_pm copyres_ln copyres_pr}}
-        {{compensation_main compensation_replica}}
+        {{compn_main compn_replica 2/4}}
+        {{compn_main compn_replica 3/4}}
         {{bottom_main bottom_replica}}
         {{flipped_main flipped_replica}}
-        {{bottomres_main_a bottomres_replica_a bottomres_replica_b bottomres_main_b}}
+        {{cascode_lp cascode_pm cascode_ln cascode_pr} {copy_lp copy_pm copy_ln copy_pr}}
+        {{diode_main mirror_ln diode_replica mirror_lp}}
+        {{copyres_lp copyres_pm copyres_ln copyres_pr} {res_diode_main res_mirror_ln res_diode_replica res_mirror_lp}
+         {bottomres_main_a bottomres_replica_a bottomres_replica_b bottomres_main_b}}
     }
 }
 set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM}
@@ -82,7 +80,8 @@ set unit_gap 0.6
 set cap_gap 1.6
 set pocket_gap 2.4
 set dnw_inset 1.8
-set lane 1.6
+set lane 1.2
+set trunk_width 0.6
 
 proc g {v} { format %.3f [expr {round($v * 200) / 200.0}] }
 proc rect {layer x1 y1 x2 y2} {
@@ -241,7 +240,7 @@ proc row {name groups} {
     # vertical plan
     set edge [expr {0.4 + ($deep ? $dnw_inset : 0)}]
     set fw [lindex $shapes 0 2]
-    set length [lindex $shapes 0 3]
+    set length [tcl::mathfunc::max {*}[lmap shape $shapes { lindex $shape 3 }]]
     switch $kind {
         nfet { set lower [expr {$fw / 2}]; set gate_y [expr {$fw / 2 + 0.275}]; set upper [expr {$gate_y + 0.2}] }
         pfet { set lower [expr {$fw / 2}]; set gate_y [expr {$fw / 2 + 0.32}]; set upper [expr {$gate_y + 0.2}] }
@@ -406,8 +405,8 @@ foreach side {left right} {
     }
 }
 
-# a vertical metal3 trunk for each net on more than one track; nets of the left stack only take the left lanes,
-# nets of the right stack only the right lanes, and the lanes of one class are shared by trunks with disjoint spans
+# a vertical metal3 trunk for each net on more than one track, in lanes shared by trunks with disjoint spans;
+# a trunk of the left stack only takes the leftmost free lane, one of the right stack only the rightmost, any other the middle
 set stubs {}
 foreach entry $placed {
     lassign $entry name side y0 tracks
@@ -420,25 +419,24 @@ foreach net [dict keys $stubs] {
     if {[llength $sides] > 1} { set sides both }
     if {[llength $ys] > 1 || $net in $ports} { lappend trunks [list $net [lindex $ys 0] [lindex $ys end] $sides] }
 }
-set lane_of {}
-set count 0
-foreach class {left both right} {
-    set lanes {}
-    set index {}
-    foreach trunk [lsort -real -index 1 $trunks] {
-        lassign $trunk net low high sides
-        if {$sides ne $class} { continue }
-        set k 0
-        while {$k < [llength $lanes] && [lindex $lanes $k] > $low - 3} { incr k }
-        if {$k == [llength $lanes]} { lappend lanes $high } else { lset lanes $k $high }
-        dict set index $net $k
+set lanes {}
+set keys {}
+foreach trunk [lsort -real -index 1 $trunks] {
+    lassign $trunk net low high side
+    set free [lsort -real [dict keys [dict filter $lanes script {key top} { expr {$top < $low - 3} }]]]
+    set all [concat 0 [dict keys $lanes]]
+    switch $side {
+        left { set key [expr {$free eq "" ? [tcl::mathfunc::min {*}$all] - 1 : [lindex $free 0]}] }
+        right { set key [expr {$free eq "" ? [tcl::mathfunc::max {*}$all] + 1 : [lindex $free end]}] }
+        default { set key [expr {$free eq "" ? [llength $lanes] * 0.001 : [lindex [lsort -real -command {apply {{a b} { expr {abs($a) < abs($b) ? -1 : 1} }}} $free] 0]}] }
     }
-    dict for {net k} $index {
-        if {$class eq "right"} { set k [expr {[llength $lanes] - 1 - $k}] }
-        dict set lane_of $net [expr {[dict get $width left] + 1.0 + ($count + $k) * $lane}]
-    }
-    incr count [llength $lanes]
+    dict set lanes $key $high
+    dict set keys $net $key
 }
+set order [lsort -real [dict keys $lanes]]
+set lane_of {}
+dict for {net key} $keys { dict set lane_of $net [expr {[dict get $width left] + 1.0 + [lsearch -real $order $key] * $lane}] }
+set count [llength $order]
 # left rows are mirrored, so that every row has its track ends at the channel
 set channel_left [dict get $width left]
 set channel_right [expr {$channel_left + 1.0 + ($count - 1) * $lane + 3.0}]
@@ -456,14 +454,14 @@ foreach entry $placed {
         set y1 [expr {$y - $w / 2}]
         set y2 [expr {$y + $w / 2}]
         if {$side eq "left"} {
-            rect m2 [expr {$channel_left - 0.1}] $y1 [expr {$x + 0.4}] $y2
+            rect m2 [expr {$channel_left - 0.1}] $y1 [expr {$x + $trunk_width / 2}] $y2
             via2 $x $y [expr {$w - 0.1}]
         } else {
             rect m2 [expr {$channel_right - 0.9}] $y1 [expr {$channel_right + 0.1}] $y2
             via2 [expr {$channel_right - 0.6}] $y [expr {$w - 0.1}]
             rect m3 [expr {$channel_right - 1.9}] $y1 [expr {$channel_right - 0.3}] $y2
             via3 [expr {$channel_right - 1.6}] $y [expr {$w - 0.1}]
-            rect m4 [expr {$x - 0.4}] $y1 [expr {$channel_right - 1.3}] $y2
+            rect m4 [expr {$x - $trunk_width / 2}] $y1 [expr {$channel_right - 1.3}] $y2
             via3 $x $y [expr {$w - 0.1}]
         }
     }
@@ -471,14 +469,14 @@ foreach entry $placed {
 foreach trunk $trunks {
     lassign $trunk net low high
     set x [dict get $lane_of $net]
-    rect m3 [expr {$x - 0.4}] [expr {$low - 0.5}] [expr {$x + 0.4}] [expr {max($high + 0.5, $low + 2)}]
+    rect m3 [expr {$x - $trunk_width / 2}] [expr {$low - 0.5}] [expr {$x + $trunk_width / 2}] [expr {max($high + 0.5, $low + 2)}]
 }
 
 # ports on their trunks
 foreach net $ports {
     set x [dict get $lane_of $net]
     set low [lindex [lsearch -inline -index 0 $trunks $net] 1]
-    box values [g [expr {$x - 0.4}]]um [g [expr {$low - 0.5}]]um [g [expr {$x + 0.4}]]um [g [expr {$low + 0.3}]]um
+    box values [g [expr {$x - $trunk_width / 2}]]um [g [expr {$low - 0.5}]]um [g [expr {$x + $trunk_width / 2}]]um [g [expr {$low + 0.3}]]um
     label $net c metal3
     port make [expr {[lsearch $ports $net] + 1}]
 }
