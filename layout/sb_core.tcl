@@ -45,7 +45,8 @@ foreach {name drain gate} {diode_main pgm pgm mirror_ln LN pgm diode_replica pgr
     add res_$name mirrorres [list VDD m_$name]
 }
 
-# rows from the bottom in two stacks, left and right of the trunk channel
+# rows from the bottom in two stacks, left and right of the trunk channel; the composite's rows open both stacks
+# at equal heights, so that its two levels mirror each other about the channel
 # the units of each group are interleaved in mirrored order, with a one-finger dummy at each row end;
 # a group ending in part/parts is one of several rows that share its units, every odd part in reversed order
 set stacks {
@@ -153,7 +154,7 @@ dict for {size entry} $sizes {
 cd build/layout
 snap internal
 
-# one cell per row, its ring at the bottom left; returns width, height, tracks {net y width} and well class
+# one cell per row, its ring at the bottom left and its channel side at x = 0; returns width, height, tracks {net y width} and well class
 proc row {name groups} {
     global sizes devices track pitch margin unit_gap cap_gap pocket_gap dnw_inset
 
@@ -428,7 +429,7 @@ foreach trunk [lsort -real -index 1 $trunks] {
     switch $side {
         left { set key [expr {$free eq "" ? [tcl::mathfunc::min {*}$all] - 1 : [lindex $free 0]}] }
         right { set key [expr {$free eq "" ? [tcl::mathfunc::max {*}$all] + 1 : [lindex $free end]}] }
-        default { set key [expr {$free eq "" ? [llength $lanes] * 0.001 : [lindex [lsort -real -command {apply {{a b} { expr {abs($a) < abs($b) ? -1 : 1} }}} $free] 0]}] }
+        both { set key [expr {$free eq "" ? [llength $lanes] * 0.001 : [lindex [lsort -real -index 0 [lmap k $free { list [expr {abs($k)}] $k }]] 0 1]}] }
     }
     dict set lanes $key $high
     dict set keys $net $key

@@ -1,30 +1,41 @@
 # Core layout
 
-sb_core is drawn by layout/sb_core.tcl, one Magic script that calls the kit's device generators (nfet_01v8_lvt, pfet_01v8_lvt, res_high_po_2p85 and cap_mim_m3_1) and writes build/layout/sb_core.mag, its subcells and sb_core.gds. `make layout` runs it. Every size sits in the table at the top of the script (total w, l and fingers as in the schematic, then the fingers of one placed unit), and placement and wires are computed from it. doc/sb_core.png is drawn from the GDS by layout/picture.py.
+sb_core is drawn by layout/sb_core.tcl, one Magic script that calls the kit's device generators (nfet_01v8_lvt, pfet_01v8_lvt, res_high_po_5p73 and cap_mim_m3_1) and writes build/layout/sb_core.mag, its subcells and sb_core.gds. `make layout` runs it. Every size sits in the table at the top of the script (total w, l and fingers as in the schematic, then the fingers of one placed unit), and placement and wires are computed from that table and the row lists. doc/sb_core.png is drawn from the GDS by layout/picture.py.
 
 ## Placement
 
-The devices stand in thirteen rows, stacked from the bottom. Each row holds units of one finger width, and the units of matched devices are interleaved in mirrored order (A B B A, or A B C D D C B A for four devices), so that every device of a group has nearly the same centroid. A one-finger dummy with its gate, source and drain on the row's body net closes each end of a MOS row, and a resistor with both ends on VSS closes each end of a resistor row.
+The devices stand in fourteen rows in two stacks, left and right of one vertical trunk channel. Each row is a cell of its own whose tracks end at the channel; the left stack's cells are mirrored, so the order in the table below runs from the channel outward on both sides. Each row holds units of one finger width, and the units of matched devices are interleaved in mirrored order (A B B A, or A B C D D C B A for four devices). A long device group is folded over several rows: its units are shared evenly among the rows, and every other row takes the group in reverse order, so that the folded rows read A B B A over B A A B. A one-finger dummy with its gate, source and drain on the row's body net closes each end of a MOS row, and a resistor with both ends on VSS closes each end of the resistor row.
 
-| row | devices | unit | units per device | order |
-|---|---|---|---|---|
-| 1 | XRB of both cells | res_high_po 2.85 by 3.4 | 1 | A B |
-| 2 | copy degeneration XRSLP, XRSPD, XRSLN, XRSRP | res_high_po 2.85 by 4.5 | 1 | A B C D |
-| 3 | mirror degeneration XRMD, XRMC, XRRD, XRRC | res_high_po 2.85 by 6 | 1 | A B C D |
-| 4 | copies XMLP1, XMPD1, XRLN1, XRPD1 | 1 finger of 20/0.5 | 5 | A B C D D C B A, repeated |
-| 5 | cascodes XMLP2, XMPD2, XRLN2, XRPD2 | 1 finger of 20/0.5 | 5 | as row 4 |
-| 6 | XMB of both cells | 1 finger of 25/0.5 | 5 | A B B A A B B A A B |
-| 7 | XMH of both cells | 1 finger of 10/0.5 | 1 | A B |
-| 8 | XMS of both cells | 2 fingers of 20/2 | 5 | A B B A A B B A A B |
-| 9 | XMF of both cells | 7 fingers of 20/0.7 | 2 | A B B A |
-| 10 | XMN of both cells | 10 fingers of 20/1 | 4 | A B B A A B B A |
-| 11 | XMP, then XMI, of both cells | 4 fingers of 20/0.35, 1 finger of 20/2 | 10, 5 | A B B A, repeated |
-| 12 | PMOS mirrors XQMD1, XQMC1, XQRD1, XQRC1 | 2 fingers of 10/0.35 | 4 | A B C D D C B A, twice |
-| 13 | XCG of both cells | MIM 20 by 20 | 1 | A B |
+| stack | row | devices | unit | units per device in the row | order from the channel | size (um) |
+|---|---|---|---|---|---|---|
+| left | 1 | XMN of both cells, part 1 of 4 | 20 fingers of 20/1 | 1 | A B | 66.5 by 28.3 |
+| left | 2 | XMN, part 2 of 4 | as row 1 | 1 | B A | 66.5 by 28.3 |
+| left | 3 | XMP of both cells, part 2 of 2 | 6 fingers of 20/0.35 | 5 | B A A B B A A B B A | 52.0 by 25.7 |
+| left | 4 | XMP, part 1 of 2, then XMI of both cells | 6 fingers of 20/0.35, 1 finger of 20/2 | 5, 5 | A B B A A B B A A B, twice | 85.5 by 26.8 |
+| left | 5 | XCG of both cells | MIM 23 by 23 | 1 | A B | 52.5 by 29.8 |
+| left | 6 | XMF of both cells | 7 fingers of 20/0.7 | 4 | A B B A A B B A | 85.3 by 29.5 |
+| left | 7 | XMS of both cells | 2 fingers of 20/3 | 5 | A B B A A B B A A B | 84.7 by 24.3 |
+| right | 1 | XMN, part 3 of 4 | as left row 1 | 1 | A B | 66.5 by 28.3 |
+| right | 2 | XMN, part 4 of 4 | as left row 1 | 1 | B A | 66.5 by 28.3 |
+| right | 3 | XMB of both cells | 2 fingers of 25/0.5 | 5 | A B B A A B B A A B | 29.7 by 30.5 |
+| right | 4 | XMH of both cells | 1 finger of 5/0.5 | 1 | A B | 8.3 by 9.3 |
+| right | 5 | cascodes XMLP2, XMPD2, XRLN2, XRPD2, then copies XMLP1, XMPD1, XRLN1, XRPD1 | 1 finger of 20/0.5, 2 fingers of 20/0.5 | 5, 5 | A B C D D C B A, repeated | 88.0 by 26.7 |
+| right | 6 | PMOS mirrors XQMD1, XQMC1, XQRD1, XQRC1 | 6 fingers of 10/0.35 | 4 | A B C D D C B A, twice | 80.4 by 15.6 |
+| right | 7 | copy degeneration XRSLP, XRSPD, XRSLN, XRSRP, mirror degeneration XRMD, XRMC, XRRD, XRRC, then XRB1 and XRB2 of both cells | res_high_po 5.73 by 10.29, 13.31 and 17.44 | 1 | A B C D, A B C D, A B B A | 90.2 by 40.5 |
 
-The NMOS rows on VSS and the resistor rows sit in a p-tap ring, and the PMOS rows in an n-well with an n-tap ring on VDD. XMF (body at INL) and XMN (body at S) need isolated p-wells, so rows 9 and 10 each sit in one deep n-well whose ring goes to VDD. Inside it, every run of units on one body gets its own p-well pocket with a p-tap ring on that body net, and n-well strips 1.1 um wide part the pockets. Row 9 therefore has three pockets (A, B B, A) and row 10 five.
+The composite's four rows open both stacks at the same heights. Since the left rows are mirrored, its lower level reads B A | A B across the channel and its upper level A B | B A, so the main and replica XMN have one centroid, on the channel's axis. XMP is folded over two rows of the left stack, and the other groups keep one row each, since they fit the stack's width of about 85 um. The copies share a row with their cascodes, cascodes nearest the channel, so that the tracks of LP, LN and the diode nodes stop at the cascodes. The three resistor groups share one row whose height is set by the longest resistor.
 
-Each row carries its own metal2 tracks, one for each net: the sources and drains over the diffusion, reached by via1 on each contact column, and the gates above the units, reached by a metal1 stub from each unit's gate strap. Resistor ends reach tracks above and below their row. Every net that has more than one track, and every port, gets a vertical metal3 trunk in a channel left of the rows, where trunks with disjoint spans share a lane. The MIM plates leave on metal4 and drop to metal3 2 um below the cap. The ports are labelled on their trunks.
+The rows are ordered for short trunks: XMP stands above the composite (S), beside XMB and XMH across the channel (B), and below XCG, XMF and XMS (G and INL); the cascodes stand next to the PMOS mirrors (LP and LN).
+
+## Wells
+
+The NMOS rows on VSS and the resistor row sit in a p-tap ring, and the PMOS rows in an n-well with an n-tap ring on VDD. XMF (body at INL) and XMN (body at S) need isolated p-wells, so the XMF row and each XMN row sit in one deep n-well whose ring goes to VDD. Inside it, every run of units on one body gets its own p-well pocket with a p-tap ring on that body net, and n-well strips part the pockets. Each XMN row therefore has two pockets and the XMF row five (A, B B, A A, B B, A). Rows with a deep n-well stand 5.6 um apart, and 4.2 um from other rows; other rows stand 1 um apart.
+
+## Wiring
+
+Each row carries its own metal2 tracks, one for each net: the sources and drains over the diffusion, reached by via1 on each contact column, and the gates above the units, reached by a metal1 stub from each unit's gate strap. Resistor ends reach tracks above and below their row, and the MIM plates leave on metal4 and drop to metal3 2 um below the cap. A track runs from the channel side of its row to its last via, not across the whole row.
+
+Every net that has more than one track, and every port, gets a vertical metal3 trunk 0.6 um wide in the channel, on lanes 1.2 um apart. Trunks whose spans stand at least 3 um apart share a lane; a trunk of the left stack alone takes the leftmost free lane, one of the right stack alone the rightmost, and one of both stacks a lane in the middle. The packing needs 17 lanes, the most trunks that cross one height with their 3 um of clearance. Left rows reach their lanes by metal2 stubs. Right rows step up to metal4 at the channel's right edge (via2 and via3 beside each other on a metal3 pad) and cross the channel over the trunks, because metal2 stubs from both sides cannot share the channel: two nets with stubs on both sides, such as VDD and VSS, would each need the other's lane nearer its own stack wherever their stubs stand at one height on opposite sides. Where a left and a right stub of one net meet at one lane and height, as on the composite's rows, Magic writes the via2 and via3 stacked, and both DRC decks accept it. The ports are labelled on their trunks.
 
 ## Results
 
@@ -33,46 +44,50 @@ Each row carries its own metal2 tracks, one for each net: the sources and drains
 | check | result |
 |---|---|
 | drc | no violation in Magic's full rules and the kit's KLayout deck (density and antenna rules not run) |
-| lvs | 38 devices and 10 ports match |
-| pex | 3993 fF of wiring capacitance, no resistance (parasitics "c") |
-| area | 54753 um2 (165.5 by 330.9 um) |
+| lvs | 40 devices and 12 ports match |
+| pex | 5982 fF of wiring capacitance, no resistance (parasitics "c") |
+| area | 43111 um2 (198.9 by 216.7 um), against 95520 um2 for the single stack it replaces |
 | fault core_gate_strap | caught by lvs |
 
-The core's row, core_gm, is the differential transconductance d(I(LP) - I(LN))/dV(IN) at IN = REF with LP and LN held at 0.9 V, from benches/core/transconductance.sp, whose bias lines are diodes and a 1/40 copy of one cell's follower and composite made in the bench. Its limits sit 10% outside the schematic's values.
+The wiring capacitance of the main nets, summed over the capacitors on each net in build/extracted/sb_core.spice from `signoff extract signoff/core.toml sb_core`, is below, with the single-stack layout's values from the same command. The replica cell's nets are within 6% of the main cell's.
+
+| net | two stacks (fF) | single stack (fF) |
+|---|---|---|
+| LP | 111 | 138 |
+| LN | 115 | 140 |
+| GM | 179 | 226 |
+| replica g | 188 | 235 |
+| main b | 304 | 339 |
+| main inl | 391 | 413 |
+| main s | 895 | 879 |
+
+About 63 fF of LP lies between the drain columns of XQRC1 and XMLP2 and their own source columns and gates, and about 61 fF of LN likewise in XQMC1 and XRLN2; the schematic's estimate of 20 fF holds only the rest. S includes the pockets' well capacitance to the deep n-well: eight pockets now against five, which outweighs the shorter trunk.
+
+The core's row, core_gm, is the differential transconductance d(I(LP) - I(LN))/dV(IN) at IN = REF with LP and LN held at 0.9 V, from benches/core/transconductance.sp, whose bias lines are diodes and a 1/40 copy of one cell's follower and composite made in the bench. Its limits sit 10% outside the schematic's values. The extracted column is from `signoff run signoff/core.toml`, the schematic column from `signoff sim signoff/core.toml core --corner NAME --schematic`. The bench takes operating points only, so wiring capacitance cannot move it, and the extracted figures equal those of the single stack; the two columns differ by the drawn devices alone.
 
 | corner | schematic (mS) | extracted (mS) |
 |---|---|---|
-| tt | 2.266 | 2.266 |
-| ss_cold | 2.377 | 2.361 |
-| ff_hot | 2.141 | 2.152 |
-| fs_hot | 1.919 | 1.931 |
-| sf_cold | 2.427 | 2.407 |
-
-The wiring capacitance that matters most is 101 fF on LP and 103 fF on LN (the schematic estimates 20 fF), 185 fF on each G, 245 fF on each B, 275 fF on INL and 520 fF on S, which includes the pocket's well capacitance to the deep n-well.
-
-The whole circuit was also run once with the extracted core in place of the schematic one, in a scratch copy of the project whose speedbalun.toml named the layout and whose ac and offset benches read no device inside the core. This run is outside CI and is not committed.
-
-| corner | gain (dB), schematic / extracted | bandwidth (MHz) | phase error (deg) |
-|---|---|---|---|
-| tt | 6.84 / 6.84 | 161 / 138 | 0.15 / 0.28 |
-| ss_cold | 5.35 / 5.29 | 126 / 111 | 0.42 / 0.55 |
-| ff_hot | 7.03 / 7.07 | 192 / 158 | 0.11 / 0.03 |
-| fs_hot | 2.99 / 3.00 | 161 / 135 | 1.88 / 1.28 |
-| sf_cold | 5.11 / 5.04 | 128 / 113 | 0.42 / 0.55 |
-
-The systematic offset at tt stays below 1 uV, because capacitance alone leaves the DC operating point of the two cells equal. Note that the fs_hot gain of 3.0 dB is below the specification's 4.5 dB on the schematic as well.
+| tt | 2.569 | 2.569 |
+| ss_cold | 2.642 | 2.623 |
+| ff_hot | 2.461 | 2.475 |
+| fs_hot | 2.229 | 2.246 |
+| sf_cold | 2.680 | 2.654 |
 
 ## LVS sizes
 
-Magic extracts every finger as a device of its own, with w equal to the finger width and nf absent. signoff merges the parallel fingers and compares total W and L, which must agree within 1%, and it does not compare the finger count: a trial that drew the PMOS mirrors as four fingers of 20 um in place of eight of 10 um still matched. The script therefore draws fingers of w/nf from the table, so that the layout keeps the schematic's finger count as well as its total width. A trial that changed XMP, the copies, their degeneration and XCG in both the schematic and the table alone gave a clean DRC and a match.
+Magic extracts every finger as a device of its own, with w equal to the finger width and nf absent. signoff merges the parallel fingers and compares total W and L, which must agree within 1%, and it does not compare the finger count: a trial that drew the PMOS mirrors with half as many fingers of twice the width still matched. The script therefore draws fingers of w/nf from the table, so that the layout keeps the schematic's finger count as well as its total width. A trial that changed XMP, the copies, their degeneration and XCG in both the schematic and the table alone gave a clean DRC and a match.
 
 ## Failures on the way
 
-- capm.11 failed 202 times on the first DRC run. The two MIM caps stood 0.6 um apart, and each cap's metal3 plate was unrelated metal3 within 1.34 um of the other's capm. The caps now stand 1.6 um apart.
-- The first layout split each degeneration resistor into two series halves, for common-centroid order, and the extracted core gave 3% more transconductance than the schematic (and 0.35 dB more gain in the whole circuit). Each res_high_po instance in the kit's model carries its own head resistance and an end correction of its length, so two halves of a 4.5 um resistor are about 22% higher than one. LVS cannot see this, since resistor bodies are not compared. The resistors are now whole, and their order is interleaved only. They can be split again once the schematic splits them the same way.
+- capm.11 failed 202 times on the first DRC run of the single stack. The two MIM caps stood 0.6 um apart, and each cap's metal3 plate was unrelated metal3 within 1.34 um of the other's capm. The caps now stand 1.6 um apart.
+- The first layout split each degeneration resistor into two series halves, for common-centroid order, and the extracted core gave 3% more transconductance than the schematic. Each res_high_po instance in the kit's model carries its own head resistance and an end correction of its length, so two halves of a 4.5 um resistor are about 22% higher than one. LVS cannot see this, since resistor bodies are not compared. The resistors are now whole, and their order is interleaved only. They can be split again once the schematic splits them the same way.
 - The bench lost its vectors after the second operating point, because each op starts a new plot. The values that carry over are now kept in shell variables.
 - Magic exits with status 0 after an error in the script, so `make layout` also tests that build/layout/sb_core.mag was written, and the script empties build/layout before any check.
+- The first fold drew XMN in units of 10 fingers, four rows of A B B A and B A A B, all in the left stack. Each row then held three pockets, twelve in all, and S rose to 946 fF. Units of 20 fingers, one per cell in each row and two rows in each stack, need two pockets a row and brought S to 895 fF.
+- The first lane packing kept the trunks of the left stack, of both stacks and of the right stack in lanes of their own and needed 25 lanes, a channel 42 um wide. Sharing the lanes, with only the choice among free lanes left to the side, needs 17.
+- A trial that put the resistor row below the copies, for shorter degeneration trunks, raised the lane count to 19, and was dropped.
+- The script failed with "can't use non-numeric string as operand", because the loop over the trunks reused the name of the trunk width. The width is now trunk_width.
 
 ## Open
 
-Only the MOS units are in common-centroid order. The resistors, XMH and the caps have one unit per device and are interdigitated only. Most of the bounding box is empty, because rows of very different widths share one stack and one trunk channel, and the trunks make LP and LN about five times the schematic's estimate. A second stack on the other side of the channel, with XMN and XMP each split over two rows, would shorten the trunks and the box. signoff/speedbalun.toml does not name this layout yet, so the locked rows still simulate the schematic core, and the whole-circuit benches must first stop reading devices inside the core (@m.xdut.xcore...), which the extracted netlist renumbers.
+Only the MOS units are in common-centroid order. The resistors, XMH and the caps have one unit per device and are interdigitated only. The left stack stands 22 um taller than the right. XCG could stand over another row, since the rows use no metal3 and its bottom plate is on VSS, and the two XMN rows of each stack could share one deep n-well; neither has been tried. LP and LN still carry about 50 fF of wiring each beyond the devices' own columns and gates.
