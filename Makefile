@@ -9,11 +9,11 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # main job: the 20 MHz tone through the whole circuit at the typical corner
-tone: setup
+tone: setup layout
 	signoff sim signoff/speedbalun.toml tone --corner tt
 
 # one bench at one corner, while designing
-sim: setup
+sim: setup layout
 	signoff sim signoff/speedbalun.toml $(BENCH) --corner $(CORNER)
 
 # sb_core from the kit's device generators, into build/layout; magic exits 0 after a script error, so the target tests its output

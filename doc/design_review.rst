@@ -18,11 +18,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - The signal reaches LP through one NMOS stage and LN through an NMOS and a PMOS stage, so the two outputs differ in delay.
      - Misses phase_error
      - The PMOS mirror is short and degenerated, with no cascode. No matched delay was needed in the one-stage path.
-     - phase_error row at every corner (0.62 to 1.44 degrees) and at the crossings.
+     - phase_error row at every corner (0.89 to 1.89 degrees with the drawn core) and at the crossings.
    * - Mirrors sized for speed miss the offset sigma, and mirrors sized for matching are slow.
      - Misses offset_sigma
      - The NMOS and PMOS mirrors are degenerated with res_high_po 5.73 um wide, and the matched devices were enlarged where a share run put the variance (doc/notes/offset-sigma.md).
-     - offset_sigma row (2.68 mV over 30 samples at tt), bandwidth and phase_error rows.
+     - offset_sigma row (2.73 mV over 30 samples at tt with the drawn core extracted, 2.68 mV on the schematic), bandwidth and phase_error rows.
    * - A single NMOS output follower holds LP and LN near 1.45 V at ss_cold and starves the PMOS copies.
      - Degrades margin
      - Each buffer is a standard-threshold NMOS follower and an LVT NMOS diode back up, so LP sits 0.11 to 0.14 V above the outputs at every corner.
@@ -49,11 +49,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - phase_error row and the imbalance stretch row at every corner; the load bench prints the impedance.
    * - Composites wide enough for 1 mS load the shifted input.
      - Degrades bandwidth
-     - The composite is 1600/1 and 1200/0.35 behind a 560/0.7 follower at 200 uA. The whole circuit keeps 96 MHz or more on the schematic, set mostly by the damped flipped-follower loop and the buffers.
+     - The composite is 1600/1 and 1200/0.35 behind a 560/0.7 follower at 200 uA. The whole circuit keeps 87 MHz or more with the drawn core extracted, set mostly by the damped flipped-follower loop and the buffers.
      - bandwidth row at every corner.
    * - The start-up row and the alive check watched the beta multiplier alone, so a VB loop that recovers late, or a dead cell, still passed.
      - Reports a miss as met
-     - The startup bench times both the bias current and the main cell's composite current until each stays within 10 % of its settled value, and every alive check holds the main cell's current in a window of 100 to 400 uA.
+     - The startup bench times both the bias current and the main cell's current until each stays within 10 % of its settled value, and every alive check holds the main cell's current in a window. The benches read that current from the drop across the cell's bottom resistors, which the extracted core keeps as a net, against a copy of the resistors at a known current in the harness. The window is 130 to 460 uA, the composite's 100 to 400 uA plus the flipped follower's source.
      - startup row at every corner; every row's alive check.
    * - At fs, 85 C, 1.62 V the load nodes sat at 1.28 V, the PMOS copies ran in triode (copy margin -240 mV) and the gain fell to 2.99 dB, because the old buffer's PMOS follower lost most of its source-gate voltage there.
      - Misses gain
@@ -62,7 +62,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - The offset sigma missed after two attempts (6.03 mV over 30 samples), with mirror ratio errors and the res_high_po heads carrying most of the variance.
      - Misses offset_sigma
      - Third attempt against a 3.2 mV budget with measured group shares: wide degeneration resistors, larger composite PMOS, mirrors and copies, and a degenerated buffer source (doc/notes/offset-sigma.md).
-     - offset_sigma row, 2.68 mV over 30 samples; 200-sample runs recorded in the note.
+     - offset_sigma row, 2.73 mV over 30 samples; 200-sample runs recorded in the note.
    * - The crossings had run the skew processes at 27 C and 1.8 V only, so the fs 85 C 1.62 V failure was reported as a pass.
      - Reports a miss as met
      - Every process at both temperature ends, both supply ends and both passive corners, 40 crossings, with the headroom, ac and noise benches.
@@ -95,7 +95,7 @@ The buffer change was reviewed by one reviewer who had only the specification an
      - offset_sigma and startup rows.
    * - The buffer alone reaches 128 to 162 MHz, not the 290 MHz the plan claimed, because of a second pole at MID (1/gm1 against the follower's gate, the p-well and the sink).
      - Degrades bandwidth margin
-     - None. The whole circuit keeps 96 MHz at ss_cold on the schematic against the 50 MHz limit, below the plan's 100 MHz target.
+     - None. The whole circuit keeps 87.5 MHz at ss_cold with the drawn core extracted against the 50 MHz limit, below the plan's 100 MHz target.
      - bandwidth and phase_error rows; extracted figures in the README.
    * - The two buffers draw 2 x 205 uA at tt, so the supply current is 2.78 mA against a 2.4 mA target.
      - Degrades supply margin

@@ -12,8 +12,8 @@ The plan on the schematic, from an operating point at IN = REF of the design as 
 |---|---|---|---|---|
 | tt | 0.55 | 0.92 | 1.52 | 156 |
 | ss_cold | 0.43 | 0.93 | 1.43 | 128 |
-| ff_hot | 0.70 | 0.91 | 1.61 | 148 |
+| ff_hot | 0.70 | 0.91 | 1.61 | 136 |
 | fs_hot | 0.63 | 0.91 | 1.25 | 170 |
 | sf_cold | 0.44 | 0.94 | 1.44 | 137 |
 
-The window is narrowest at fs_hot, where the PMOS copies' saturation voltage is largest. The PMOS mirrors were widened from 80 to 240 um, which also serves the offset sigma, and their degeneration is about 0.18 V. The headroom margins come from `signoff run signoff/speedbalun.toml` on the schematic. The worst copy margin over the swing is not at IN = REF, because the composite is exponential and the main cell's current rises by up to twice its rest value at the input's peak.
+The window is narrowest at fs_hot, where the PMOS copies' saturation voltage is largest. The PMOS mirrors were widened from 80 to 240 um, which also serves the offset sigma, and their degeneration is about 0.18 V. The levels come from an operating point of the committed design, and the margins over the swing from `make test` at commit 0c774d0 (signoff/margins.toml, on the schematic). The worst copy margin over the swing is not at IN = REF, because the composite is exponential and the main cell's current rises by up to twice its rest value at the input's peak.

@@ -48,6 +48,7 @@ The kit models the res_high_po head with a mismatch of 6.3 % over the square roo
 |---|---|---|---|
 | `signoff run signoff/speedbalun.toml` at commit eefe20e | schematic | 30, the row's seeds | 2.68 |
 | `signoff run signoff/speedbalun.toml` at commit fe4981a | core extracted | 30, the row's seeds | 3.16 |
+| `make test` at commit 0c774d0, the core redrawn in two stacks | core extracted | 30, the row's seeds | 2.73 |
 | `signoff sim signoff/speedbalun.toml offset --samples 200` at commit fe4981a | core extracted | 200 | 3.36 |
 | `signoff sim signoff/speedbalun.toml offset --samples 200 --seed 7` at commit fe4981a | core extracted | 200, another draw | 2.98 |
 
