@@ -4,18 +4,7 @@ sb_buf level shift, gain, bandwidth, margins and noise
 Vsup VDD 0 {vdd}
 Vbuf VDD VDDB 0
 
-* bench bias diodes
-Inb VDD NB 20u
-XDN NB NB 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Ipb PB 0 10u
-XDP PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Ipo PO 0 10.3u
-XDPO PO PO SPO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRPO VDD SPO 0 sky130_fd_pr__res_high_po w=2.85 l=167
-* bias line noise belongs to sb_bias, so the bench diodes are bypassed
-Cnb NB 0 1n
-Cpb PB VDD 1n
-Cpo PO VDD 1n
+.include bias_lines.spice
 
 * load node mimic, source resistor kept out of the noise
 Vin INS 0 dc 0.8 ac 1
