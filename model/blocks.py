@@ -53,6 +53,9 @@ def table(path, names):
     if len(lines) < 3:
         raise BlockError(f"block result {path.name} is empty or truncated")
     header = lines[0].split()
+    for number, line in enumerate(lines[1:], start=2):
+        if line.strip() and len(line.split()) != len(header):
+            raise BlockError(f"block result {path.name} is truncated at line {number}")
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
