@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tone
 CORNER ?= tt
+CORNERS := tt ss_cold ff_hot fs_hot sf_cold
 
-.PHONY: setup tone sim layout pytest signoff test clean
+.PHONY: setup tone sim layout pytest signoff test records clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -30,6 +31,15 @@ signoff: setup layout
 	echo "pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# too long for CI: the model's burst SNR against input level at every corner, from its block benches
+records: setup layout
+	mkdir -p build/records
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/speedbalun.toml model --corner $$corner > build/records/model_$$corner.txt || exit 1; \
+	  cp build/signoff/speedbalun.sim.model/spec/model/$$corner/model.json build/records/model_$$corner.json || exit 1; \
+	  $(PYTHON) -m model snr build/records/model_$$corner.json --output build/records/snr_$$corner.csv || exit 1; \
+	done
 
 clean:
 	rm -rf build

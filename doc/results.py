@@ -21,3 +21,34 @@ for key in order:
         found = [value for where, value in values.items() if where.split(",")[0] == corner]
         cells.append("%.4g" % float(found[0]) if found else "")
     print("| %s | %s | %s | %s |" % (key[0], key[1], ", ".join(sorted(values["netlist"])), " | ".join(cells)))
+
+# the model against the whole circuit, from each corner's model bench log
+folder = (sys.argv[2] if len(sys.argv) > 2 else "build/signoff/speedbalun/spec") + "/model"
+pairs = [
+    ("gain at 1 MHz", "dB", "model_gain_db", "circuit_gain_db"),
+    ("phase error at 20 MHz", "deg", "model_phase_err_deg", "circuit_phase_err_deg"),
+    ("input noise at 10 MHz", "nV/rtHz", "model_noise_nv", "circuit_noise_nv"),
+    ("noise_err_pct", "%", "noise_err_pct", None),
+    ("bandwidth", "MHz", "model_bw_mhz", None),
+    ("imbalance at 20 MHz", "dB", "model_imb_db", None),
+    ("offset sigma", "mV", "model_offset_sigma_mv", None),
+    ("burst SNR, 100 uV peak, 4 MHz", "dB", "snr_db", None),
+]
+logs = {}
+for corner in corners:
+    values = {}
+    for line in open(f"{folder}/{corner}/command.log"):
+        words = line.split(" = ")
+        if len(words) == 2:
+            try:
+                values[words[0].strip()] = float(words[1])
+            except ValueError:
+                pass
+    logs[corner] = values
+print()
+print("| figure | unit | source | " + " | ".join(corners) + " |")
+print("|---|---|---|" + "---|" * len(corners))
+for label, unit, model, circuit in pairs:
+    print("| %s | %s | model | %s |" % (label, unit, " | ".join("%.3g" % logs[corner][model] for corner in corners)))
+    if circuit:
+        print("| %s | %s | extracted | %s |" % (label, unit, " | ".join("%.3g" % logs[corner][circuit] for corner in corners)))
