@@ -36,6 +36,11 @@ if alive
   echo "bw_mhz = $&bw_mhz"
   echo "phase_err_deg = $&phase_abs"
   echo "phase_err_signed_deg = $&phase_signed"
+  * curves for the datasheet
+  let phase_error = wrapped
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ac.dat gain phase_error
 else
   echo "no figure: the circuit is not alive"
 end

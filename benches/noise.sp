@@ -24,6 +24,13 @@ if alive
   let vn_out_nv = 1e9*onoise_spectrum
   echo "vn_in_nv = $&vn_in_nv"
   echo "vn_out_nv = $&vn_out_nv"
+  * swept density for the datasheet, after the figures
+  noise v(outp,outn) vin dec 10 100k 1g
+  * a swept noise leaves its integral as the current plot, and the spectrum just before it
+  setplot previous
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise.dat inoise_spectrum onoise_spectrum
 else
   echo "no figure: the circuit is not alive"
 end

@@ -32,6 +32,13 @@ if alive
   let settle = last_away - 10u
   let settle_us = 1e6*settle*(settle gt 0) + 0
   echo "settle_us = $&settle_us"
+  * waveforms for the datasheet
+  let bias_current_ua = 1e6*bias
+  let cell_current_ua = 1e6*cell
+  let output_common_v = (v(outp) + v(outn))/2
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup.dat bias_current_ua cell_current_ua output_common_v v(vcm)
 else
   echo "no figure: the bias or the main cell did not settle in its window"
 end
