@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 from measure.errors import MeasureError
@@ -14,6 +15,7 @@ KINDS = {
     "burst": ("gain_db", "on_bits"),
 }
 NODES = ("time", "v(in)", "v(outp)", "v(outn)")
+TAG = re.compile(r"[a-z0-9]+")
 
 
 class UsageError(MeasureError):
@@ -38,6 +40,11 @@ def parser():
     result.add_argument("--stop", type=float, help="window stop in s (default run end)")
     result.add_argument("--bits", help="on-off pattern for burst, such as 1011")
     result.add_argument("--bit", type=float, help="bit length in s for burst")
+    result.add_argument(
+        "--sweep",
+        help="tags with commas between them, such as 25mv,50mv: one raw file a tag, named by "
+        "{tag} in --raw (default $SIGNOFF_DIR/<kind>_{tag}.raw), and each figure's name ends in _TAG",
+    )
     return result
 
 
@@ -47,15 +54,42 @@ def raw_path(options):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise UsageError("no --raw given and SIGNOFF_DIR is not set")
+    if options.sweep is not None:
+        return os.path.join(folder, f"{options.kind}_{{tag}}.raw")
     return os.path.join(folder, f"{options.kind}.raw")
 
 
+def sweep_tags(options):
+    tags = options.sweep.split(",")
+    for tag in tags:
+        if not TAG.fullmatch(tag):
+            raise UsageError(f"sweep tag {tag!r} is not lower-case letters and digits")
+    if len(set(tags)) != len(tags):
+        raise UsageError(f"sweep {options.sweep!r} repeats a tag")
+    return tags
+
+
 def figures(options):
+    path = raw_path(options)
+    if options.sweep is None:
+        if "{tag}" in path:
+            raise UsageError("--raw holds {tag} but no --sweep is given")
+        return measured(options, path)
+    if "{tag}" not in path:
+        raise UsageError("--sweep needs {tag} in --raw")
+    chosen = {}
+    for tag in sweep_tags(options):
+        for name, value in measured(options, path.replace("{tag}", tag)).items():
+            chosen[f"{name}_{tag}"] = value
+    return chosen
+
+
+def measured(options, path):
     if options.kind == "burst" and (options.bits is None or options.bit is None):
         raise UsageError("burst needs --bits and --bit")
     if options.kind != "burst" and (options.bits is not None or options.bit is not None):
         raise UsageError("--bits and --bit belong to burst only")
-    vectors = read(raw_path(options), NODES)
+    vectors = read(path, NODES)
     time, vin, voutp, voutn = (vectors[name] for name in NODES)
     window = {"start": options.start, "stop": options.stop}
     if options.kind in ("tone", "imbalance"):

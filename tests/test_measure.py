@@ -405,3 +405,45 @@ def test_command_line_thd_and_burst(tmp_path):
     assert list(result) == ["gain_db", "on_bits"]
     assert result["gain_db"] == pytest.approx(20 * math.log10(1.8), abs=1e-3)
     assert result["on_bits"] == 4
+
+
+def test_command_line_thd_sweep(tmp_path):
+    time = uneven_time(400e-9, seed=12)
+    for tag, second, third in (("25mv", 0.004, 0.002), ("150mv", 0.04, 0.02)):
+        voutp, voutn = distorted(time, second, third)
+        write_raw(tmp_path / f"thd_{tag}.raw", {"time": time, "v(in)": np.zeros_like(time), "v(outp)": voutp, "v(outn)": voutn})
+    result = figures(run("thd", "--sweep", "25mv,150mv", "--start", "20e-9", environment={"SIGNOFF_DIR": str(tmp_path)}))
+    assert list(result) == ["thd_dbc_25mv", "fund_vpp_25mv", "thd_dbc_150mv", "fund_vpp_150mv"]
+    assert result["thd_dbc_25mv"] == pytest.approx(10 * math.log10(20e-6 / 0.16), abs=0.02)
+    assert result["thd_dbc_150mv"] == pytest.approx(10 * math.log10(2000e-6 / 0.16), abs=0.02)
+    assert result["fund_vpp_25mv"] == pytest.approx(0.8, rel=1e-4)
+    assert result["fund_vpp_150mv"] == pytest.approx(0.8, rel=1e-4)
+    template = str(tmp_path / "thd_{tag}.raw")
+    assert figures(run("thd", "--raw", template, "--sweep", "150mv", "--start", "20e-9")) == {
+        "thd_dbc_150mv": result["thd_dbc_150mv"],
+        "fund_vpp_150mv": result["fund_vpp_150mv"],
+    }
+
+
+def test_command_line_thd_sweep_fails_whole(tmp_path):
+    time = uneven_time(400e-9, seed=13)
+    voutp, voutn = distorted(time)
+    write_raw(tmp_path / "thd_25mv.raw", {"time": time, "v(in)": np.zeros_like(time), "v(outp)": voutp, "v(outn)": voutn})
+    garbled = (tmp_path / "thd_25mv.raw").read_bytes()
+    (tmp_path / "thd_50mv.raw").write_bytes(garbled[: len(garbled) // 2])
+    template = str(tmp_path / "thd_{tag}.raw")
+    for arguments in (
+        ["--sweep", "25mv,50mv"],
+        ["--sweep", "25mv,75mv"],
+        ["--sweep", "25mv,25mv"],
+        ["--sweep", "25mv,"],
+        ["--sweep", "25mV"],
+        ["--sweep", "25mv", "--raw", str(tmp_path / "thd_25mv.raw")],
+        ["--raw", template],
+    ):
+        result = run("thd", *arguments, "--start", "20e-9", environment={"SIGNOFF_DIR": str(tmp_path)})
+        assert result.returncode == 1, arguments
+        assert result.stdout == "", arguments
+        assert result.stderr.startswith("measure:") and "Traceback" not in result.stderr, arguments
+    result = run("thd", "--sweep", "25mv,50mv", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert "thd_50mv.raw" in result.stderr
