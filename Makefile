@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tone
 CORNER ?= tt
+CURVE_CORNERS ?= tt,ss_cold,ff_hot,fs_hot,sf_cold
+CURVES := build/curves
 
-.PHONY: setup tone sim layout pytest signoff test clean
+.PHONY: setup tone sim layout pytest signoff test curves clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -30,6 +32,13 @@ signoff: setup layout
 	echo "pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# the datasheet's curves into doc/plots, two simulations at once; the SNR plot reads the model's build/records
+curves: setup layout
+	signoff sim signoff/speedbalun.toml ac noise startup window --corner $(CURVE_CORNERS) -j 2 --out $(CURVES)/corners
+	signoff sim signoff/speedbalun.toml offset --corner tt --samples 30 -j 2 --out $(CURVES)/offset
+	signoff sim doc/curves/curves.toml thd_sweep --corner tt -j 2 --out $(CURVES)/thd
+	$(PYTHON) doc/plots.py --runs $(CURVES)/corners/spec --offset $(CURVES)/offset/spec --thd $(CURVES)/thd/spec --corners $(CURVE_CORNERS)
 
 clean:
 	rm -rf build
