@@ -136,6 +136,8 @@ def noise(options, out):
     axes.plot([10], [15], marker="v", color="grey", linestyle="none", label="limit at 10 MHz")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("input noise (nV/rtHz)")
+    # above the bandwidth the input-referred density climbs out of sight
+    axes.set_ylim(5, 200)
     axes.legend(fontsize=7)
     axes.grid(True, which="both", linewidth=0.3)
     save(plot, out / "noise.png", f"{folder}/{{{','.join(runs)}}}")
@@ -164,7 +166,7 @@ def startup(options, out):
     plot, (bias, cell, common) = new_plot(3)
     for corner, run in runs.items():
         data = table(run / "startup.dat", ("time", "bias_current_ua", "cell_current_ua", "output_common_v"))
-        keep = data["time"] >= 8e-6
+        keep = (data["time"] >= 8e-6) & (data["time"] <= 16e-6)
         time = 1e6 * data["time"][keep]
         bias.plot(time, data["bias_current_ua"][keep], color=COLOURS[corner], label=corner, linewidth=1)
         cell.plot(time, data["cell_current_ua"][keep], color=COLOURS[corner], linewidth=1)
