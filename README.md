@@ -82,7 +82,7 @@ Both planted faults are caught in the same run: a start-up injector with its gat
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy and pytest (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict of signoff/speedbalun.toml is SIGNOFF OPEN.
+The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict of signoff/speedbalun.toml is SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
@@ -90,6 +90,7 @@ The project needs the `signoff` command of this machine, ngspice 45, Magic, netg
 | `make tone` | installs the Python packages and runs the 20 MHz tone through the whole circuit at tt, printing gain_db and phase_err_deg |
 | `make test` | installs the Python packages, runs the pytest tests of the measurement code, draws the core, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner while designing |
+| `make curves` | runs the simulations of the datasheet's curves and draws them into doc/plots with doc/plots.py, as Curves describes |
 
 | configuration | kind | what it judges |
 |---|---|---|
@@ -109,4 +110,4 @@ The whole-circuit benches probe nets inside the drawn core by their extracted na
 | measure/ | FFT measurement of gain, phase error, imbalance and THD from ngspice raw files, run as the post script of tone, imbalance, thd and burst |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | tests/ | pytest tests of measure/; tests/cases holds the inputs the project writes, with their generator; tests/faults holds the planted faults |
-| doc/ | design_review.rst, results.py, the layout picture and notes/ on each design failure |
+| doc/ | design_review.rst, results.py, plots.py with the curves it draws into plots/ and their configuration and record in curves/, the layout picture and notes/ on each design failure |
