@@ -3,8 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tone
 CORNER ?= tt
 CORNERS := tt ss_cold ff_hot fs_hot sf_cold
+CURVE_CORNERS ?= tt,ss_cold,ff_hot,fs_hot,sf_cold
+CURVES := build/curves
 
-.PHONY: setup tone sim layout pytest signoff test records clean
+.PHONY: setup tone sim layout pytest signoff test records curves clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -34,12 +36,17 @@ test: pytest signoff
 
 # too long for CI: the model's burst SNR against input level at every corner, from its block benches
 records: setup layout
-	mkdir -p build/records
+	signoff sim signoff/speedbalun.toml model --corner $(CURVE_CORNERS) -j 2 --out build/records/model
 	for corner in $(CORNERS); do \
-	  signoff sim signoff/speedbalun.toml model --corner $$corner > build/records/model_$$corner.txt || exit 1; \
-	  cp build/signoff/speedbalun.sim.model/spec/model/$$corner/model.json build/records/model_$$corner.json || exit 1; \
-	  $(PYTHON) -m model snr build/records/model_$$corner.json --output build/records/snr_$$corner.csv || exit 1; \
+	  $(PYTHON) -m model snr build/records/model/spec/model/$$corner/model.json --output build/records/snr_$$corner.csv || exit 1; \
 	done
+
+# the datasheet's curves into doc/plots, two simulations at once; the SNR plot reads the records
+curves: setup layout records
+	signoff sim signoff/speedbalun.toml ac noise startup window --corner $(CURVE_CORNERS) -j 2 --out $(CURVES)/corners
+	signoff sim signoff/speedbalun.toml offset --corner tt --samples 30 -j 2 --out $(CURVES)/offset
+	signoff sim doc/curves/curves.toml thd_sweep --corner tt -j 2 --out $(CURVES)/thd
+	$(PYTHON) doc/plots.py --runs $(CURVES)/corners/spec --offset $(CURVES)/offset/spec --thd $(CURVES)/thd/spec --corners $(CURVE_CORNERS)
 
 clean:
 	rm -rf build
