@@ -136,7 +136,7 @@ def density(model, frequency):
 class Record:
     """One burst record through one model: the noise once, the signal at each level."""
 
-    def __init__(self, model, bits, bit_time, bandwidth, carrier, sample_rate, seed):
+    def __init__(self, model, bits=None, bit_time=BIT_TIME, bandwidth=BANDWIDTH, carrier=CARRIER, sample_rate=SAMPLE_RATE, seed=NOISE_SEED):
         self.corner = getattr(model, "corner", None)
         self.bits = check_bits(wake_up_bits() if bits is None else bits)
         bit_time = positive("bit time", bit_time)
@@ -222,36 +222,17 @@ class Record:
         )
 
 
-def run(
-    model,
-    level,
-    bits=None,
-    bit_time=BIT_TIME,
-    bandwidth=BANDWIDTH,
-    carrier=CARRIER,
-    sample_rate=SAMPLE_RATE,
-    seed=NOISE_SEED,
-):
+def run(model, level, **settings):
     """OOK burst of input peak level (V) through the model; SNR in the band about the carrier."""
-    record = Record(model, bits, bit_time, bandwidth, carrier, sample_rate, seed)
-    return record.result(level)
+    return Record(model, **settings).result(level)
 
 
-def sweep(
-    model,
-    levels,
-    bits=None,
-    bit_time=BIT_TIME,
-    bandwidth=BANDWIDTH,
-    carrier=CARRIER,
-    sample_rate=SAMPLE_RATE,
-    seed=NOISE_SEED,
-):
+def sweep(model, levels, **settings):
     """Rows (level_v, snr_db), one a level, all with the same noise record."""
     levels = list(levels)
     if not levels:
         raise BurstError("no input levels to sweep")
-    record = Record(model, bits, bit_time, bandwidth, carrier, sample_rate, seed)
+    record = Record(model, **settings)
     rows = []
     for level in levels:
         result = record.result(level)

@@ -1,6 +1,6 @@
 # Speedbalun
 
-Speedbalun is a DC-coupled single-ended to differential converter for the IF input of a wake-up receiver on sky130 1.8 V devices. It takes the single-ended mixer output at about 0.9 V and gives a balanced pair about VCM with 6 dB of differential gain, within 3 degrees of opposite phase at 20 MHz, and 15 nV/rtHz of input noise. It runs from 1.62 to 1.98 V between -20 and 85 C and is written as hand-written SPICE subcircuits. The core of both transconductance cells is drawn in Magic and simulated extracted.
+Speedbalun is a DC-coupled single-ended to differential converter for the IF input of a wake-up receiver on sky130 1.8 V devices. It takes the single-ended mixer output at about 0.9 V and gives a balanced pair about VCM with 6 dB of differential gain, within 3 degrees of opposite phase at 20 MHz, and 15 nV/rtHz of input noise. It runs from 1.62 to 1.98 V between -20 and 85 C and is written as hand-written SPICE subcircuits. The core of both transconductance cells is drawn in Magic and simulated extracted. The [datasheet](doc/datasheet.md) is its reference manual.
 
 The input is shifted down by an NMOS follower and drives the PMOS gate of a Park-Schaumann composite transistor, whose NMOS gate sits on a bias line VB. An identical replica cell at REF carries no signal. The main cell's current is copied as a sink into LP and, through a PMOS mirror, as a source into LN, and the replica's current is copied the other way round, so the composite's threshold sum and its DC offset cancel between the two cells. res_high_po loads from LP and LN to VCMX set the gain, and a common-mode loop holds the outputs at VCM. Each output buffer is a standard-threshold NMOS follower followed by an LVT NMOS diode back up, so the load nodes sit 0.11 to 0.14 V above the outputs at every corner (see doc/notes/load-level-plan.md).
 
@@ -38,7 +38,7 @@ The input is shifted down by an NMOS follower and drives the PMOS gate of a Park
 
 ## Results
 
-Every figure below was made by `make test` (`signoff run` on each configuration in signoff/) on the design of commit 0c774d0 on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's.
+Every figure below was made by `make test` (`signoff run` on each configuration in signoff/) at commit b7c3007 on 2026-12-25 (the design of commit 0c774d0), and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's.
 
 | row | unit | limit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,9 @@ Every figure below was made by `make test` (`signoff run` on each configuration 
 | function (tone) | dB | 4.5 to 7.5 | 6.99 | 5.30 | 7.24 | 6.37 | 5.13 |
 | imbalance (stretch) | dB | at most 0.2 | 0.071 | 0.070 | 0.069 | 0.132 | 0.094 |
 | thd (stretch) | dBc | at most -40 | -19.1 (unmet) | -19.0 (unmet) | -19.5 (unmet) | -20.2 (unmet) | -18.9 (unmet) |
-| model_noise | % | at most 15 | not built | | | | |
+| model_noise | % | at most 15 | 0.048 | 0.27 | 0.071 | 0.025 | 0.27 |
+
+The model_noise row is the Python model's input noise at 10 MHz against the whole circuit's .noise, both on the same netlists. The model, its figures beside the transistors' and its burst SNR are described in the [datasheet](doc/datasheet.md), which also gives the input window over which the gain row holds and the curves.
 
 The systematic offset is below 0.1 nV at every corner. The two cells are equal in the schematic, and a capacitance-only extraction does not move their DC operating points, so the drawn core's residue does not show here. The offset sigma on the schematic alone was 2.68 mV over the same 30 samples, and 200-sample runs are recorded in doc/notes/offset-sigma.md.
 
@@ -78,7 +80,7 @@ The drawn core (signoff/core.toml, same run) passes DRC in Magic's full rules an
 
 ![sb_core layout](doc/sb_core.png)
 
-Both planted faults are caught in the same run: a start-up injector with its gate on VSS fails the startup row, and a flipped-follower gate strapped to NB in the layout script fails LVS. The crossings of process, temperature, supply and passives were run once outside CI (doc/notes/crossings.md). What is unmet or not built yet stands in signoff/pending, which CI prints.
+The three planted faults are caught in the same run: a start-up injector with its gate on VSS fails the startup row, load resistors drawn at twice their length raise the model's R_L and fail the gain row, and a flipped-follower gate strapped to NB in the layout script fails LVS. The crossings of process, temperature, supply and passives were run once outside CI (doc/notes/crossings.md). What is unmet or not built yet stands in signoff/pending, which CI prints.
 
 ## Use
 
@@ -88,13 +90,14 @@ The project needs the `signoff` command of this machine, ngspice 45, Magic, netg
 |---|---|
 | `make layout` | draws sb_core into build/layout with Magic |
 | `make tone` | installs the Python packages and runs the 20 MHz tone through the whole circuit at tt, printing gain_db and phase_err_deg |
-| `make test` | installs the Python packages, runs the pytest tests of the measurement code, draws the core, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
+| `make test` | installs the Python packages, runs the pytest tests of the measurement code and the model, draws the core, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner while designing |
-| `make curves` | runs the simulations of the datasheet's curves and draws them into doc/plots with doc/plots.py, as Curves describes |
+| `make records` | runs the model bench at every corner and the model's burst SNR against input level into build/records (recorded in doc/records.md) |
+| `make curves` | runs `make records` and the simulations of the datasheet's curves, and draws them into doc/plots with doc/plots.py (doc/curves/README.md) |
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/speedbalun.toml | models | every row of the specification and the loop margins, on the whole circuit with the drawn core extracted; the start-up fault |
+| signoff/speedbalun.toml | models | every row of the specification and the loop margins, on the whole circuit with the drawn core extracted; the model against the transistors; the start-up and load-length faults |
 | signoff/core.toml | analog | DRC, LVS and extraction of sb_core, its transconductance row, and the layout fault |
 | signoff/margins.toml | models | the operating-point margins, on the schematic |
 
@@ -106,8 +109,9 @@ The whole-circuit benches probe nets inside the drawn core by their extracted na
 |---|---|
 | ip/ | one subcircuit a block |
 | layout/ | the Magic script that draws sb_core, and the script that draws its picture |
-| benches/ | ngspice decks, one a row group; harness.spice holds the source resistance, the output loads and a copy of the bottom resistors for reading the main cell's current; open_loops.spice the top level with every loop brought out; blocks/ and core/ hold block benches with bench-made bias lines |
+| benches/ | ngspice decks, one a row group; harness.spice holds the source resistance, the output loads and a copy of the bottom resistors for reading the main cell's current; open_loops.spice the top level with every loop brought out; blocks/ and core/ hold block benches with bench-made bias lines; model/ the model's block benches; window.sp and thd_sweep.sp the datasheet's input window and THD sweep |
 | measure/ | FFT measurement of gain, phase error, imbalance and THD from ngspice raw files, run as the post script of tone, imbalance, thd and burst |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
-| tests/ | pytest tests of measure/; tests/cases holds the inputs the project writes, with their generator; tests/faults holds the planted faults |
-| doc/ | design_review.rst, results.py, plots.py with the curves it draws into plots/ and their configuration and record in curves/, the layout picture and notes/ on each design failure |
+| model/ | the Python model: its equations (speedbalun.py), its block benches (blocks.py, netlist.py) and the OOK burst (burst.py) |
+| tests/ | pytest tests of measure/ and model/; tests/cases holds the inputs the project writes, with their generator; tests/faults holds the planted faults |
+| doc/ | datasheet.md, records.md, design_review.rst, results.py, plots.py with the curves it draws into plots/ and their configuration and record in curves/, the layout picture and notes/ on each design failure |

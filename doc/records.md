@@ -4,9 +4,9 @@ Records too long for CI are make targets, and their results are kept here.
 
 ## Burst SNR against input level
 
-`make records` runs the model bench at each corner with `signoff sim signoff/speedbalun.toml model --corner CORNER` (the core extracted), saves the model's parameters, and passes a wake-up burst through the model at 13 input levels with `python3 -m model snr`. The burst is a 10 MHz IF keyed on and off at 2 Mb/s: a 512-bit 1010 preamble and a 3584-bit address from a fixed seed, 2.048 ms in all. The input noise is drawn from a seeded generator at the model's input density (noise seed 1), and the SNR is the on-bit signal power over the noise power at the output, both taken in a 4 MHz band centred on the IF.
+`make records` runs the model bench at the five corners with `signoff sim signoff/speedbalun.toml model` (the core extracted) into build/records, which saves the model's parameters, and passes a wake-up burst through the model at 13 input levels with `python3 -m model snr`. The burst is a 10 MHz IF keyed on and off at 2 Mb/s: a 512-bit 1010 preamble and a 3584-bit address from a fixed seed, 2.048 ms in all. The input noise is drawn from a seeded generator at the model's input density (noise seed 1), and the SNR is the on-bit signal power over the noise power at the output, both taken in a 4 MHz band centred on the IF.
 
-The table below was made by `make records` at commit 24e11f0 on 2026-12-25. Every level and corner ran.
+The table below was made by `make records` at commit 24e11f0 on 2026-12-25, and again, with the same figures, within `make curves` at commit b7c3007. Every level and corner ran.
 
 | input peak (uV) | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|

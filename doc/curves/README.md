@@ -26,7 +26,7 @@ The THD sweep, benches/thd_sweep.sp, repeats the thd bench from power-up at 25, 
 
 ## Run
 
-The plots in doc/plots/ were made by `make curves` on commit f4053a3 on 2026-12-25, at all five corners for ac, noise, startup and window, with 30 mismatch samples at tt for offset, and at tt for the THD sweep. The SNR plot was not drawn, because the model's records in build/records do not exist yet, so the target ended with an error after the other six plots. Every row's figure in that run equals the table of Speedbalun, section Results, and the offset sigma of the 30 samples is 2.73 mV.
+The plots in doc/plots/ were made by `make curves` at commit b7c3007 on 2026-12-25: `make records` at all five corners, ac, noise, startup and window at all five corners, 30 mismatch samples at tt for offset, and the THD sweep at tt. Every plot was drawn and the target exited 0. Every row's figure in that run equals the datasheet's table of figures, and the offset sigma of the 30 samples is 2.73 mV.
 
 The window of the same run is narrow, because the gain moves by about 0.06 dB a millivolt of IN - REF. Below -120 to -150 mV, by corner, the gain collapses.
 

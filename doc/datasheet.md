@@ -1,0 +1,156 @@
+# Speedbalun datasheet
+
+Speedbalun converts the single-ended IF output of a mixer into a balanced pair for a fully differential channel filter. It is DC coupled, has 6 dB of differential gain, keeps its outputs within 3 degrees of opposite phase up to 20 MHz, and adds about 10 nV/rtHz at its input. It is built from sky130 1.8 V devices, runs from one supply of 1.62 to 1.98 V between -20 and 85 C, and draws 2.8 mA.
+
+The input is level-shifted by an NMOS follower and drives a Park-Schaumann composite transconductor. A replica cell at REF carries the same DC current, and its copies are subtracted from the main cell's at each load node, so the composite's threshold sum and body effect cancel and the output offset is set by mismatch alone. res_high_po loads turn the currents into voltages about a common-mode node held at VCM by a feedback loop, and NMOS follower buffers drive the filter input. The block list, the level plan and the design record are in the README and in doc/notes.
+
+## Pins
+
+| pin | direction | level | description |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | single supply |
+| VSS | supply | 0 V | ground and substrate |
+| IN | input | REF within the input window | IF input, for a source of about 1 kOhm; a gate, so it draws no DC current |
+| REF | input | 0.9 V | DC level of the mixer output; high impedance, shared with the bias replica |
+| VCM | input | 0.8 V | output common-mode reference; high impedance |
+| OUTP | output | VCM | in phase with IN |
+| OUTN | output | VCM | in opposite phase to IN |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -20 | 27 | 85 | C |
+| REF | | 0.9 | | V |
+| VCM | | 0.8 | | V |
+| source resistance at IN | | 1 | | kOhm |
+| load on each output | | 0.5 pF and 20 kOhm to VSS | | |
+| IN - REF for the gain row (input window) | | see below | | mV |
+
+The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high passives), ff_hot (1.98 V, 85 C, low passives), fs_hot (1.62 V, 85 C, low passives) and sf_cold (1.62 V, -20 C, high passives).
+
+## Figures
+
+Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The extracted and model rows were made by `make test` (`signoff run signoff/speedbalun.toml`, with signoff/core.toml and signoff/margins.toml) at commit b7c3007 on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending).
+
+| figure | unit | limit | source | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|---|---|---|
+| gain at 1 MHz | dB | 4.5 to 7.5 | extracted | 7.01 | 5.26 | 7.30 | 6.45 | 5.09 |
+| bandwidth (-3 dB) | MHz | at least 50 | extracted | 101 | 87.5 | 110 | 101 | 89.4 |
+| phase error at 20 MHz | deg | at most 3 | extracted | 1.26 | 1.87 | 0.89 | 1.07 | 1.89 |
+| input noise at 10 MHz | nV/rtHz | at most 15 | extracted | 9.32 | 9.91 | 9.87 | 10.5 | 10.1 |
+| systematic output offset | mV | at most 3 | extracted | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| output offset sigma, 30 samples | mV | at most 4 | extracted | 2.73 | | | | |
+| supply current | mA | at most 3 | extracted | 2.78 | | | | |
+| common-mode loop phase margin | deg | at least 55 | extracted | 94.8 | 93.7 | 95.1 | 93.0 | 94.5 |
+| start-up after a 10 us ramp | us | at most 2 | extracted | 0 | 1.14 | 0 | 0 | 1.33 |
+| burst gain, 10 MHz OOK | dB | 4.5 to 7.5 | extracted | 6.99 | | | | |
+| tone gain, 20 MHz | dB | 4.5 to 7.5 | extracted | 6.99 | 5.30 | 7.24 | 6.37 | 5.13 |
+| imbalance at 20 MHz (stretch) | dB | at most 0.2 | extracted | 0.071 | 0.070 | 0.069 | 0.132 | 0.094 |
+| THD at 0.5 Vpp, 5 MHz (stretch, unmet) | dBc | at most -40 | extracted | -19.1 | -19.0 | -19.5 | -20.2 | -18.9 |
+| model input noise against the transistors' | % | at most 15 | model | 0.048 | 0.27 | 0.071 | 0.025 | 0.27 |
+| VB loop phase margin | deg | at least 55 | extracted | 91.1 | 92.2 | 90.9 | 91.0 | 93.0 |
+| output follower loop phase margin | deg | at least 55 | extracted | 67.8 | 77.6 | 59.1 | 59.0 | 77.7 |
+| flipped follower loop phase margin | deg | at least 55 | extracted | 60.2 | 59.4 | 62.6 | 59.9 | 60.2 |
+| composite headroom | mV | at least 100 | schematic | 415 | 593 | 212 | 135 | 672 |
+| copy headroom | mV | at least 100 | schematic | 156 | 129 | 136 | 170 | 137 |
+| sink headroom | mV | at least 100 | schematic | 225 | 208 | 234 | 178 | 269 |
+| buffer headroom | mV | at least 100 | schematic | 149 | 147 | 157 | 113 | 210 |
+| VB headroom (VDD - VB) | mV | at least 150 | schematic | 508 | 204 | 827 | 548 | 171 |
+| core transconductance, bench bias lines | mS | 2.0 to 2.95 | extracted core alone | 2.57 | 2.62 | 2.48 | 2.25 | 2.65 |
+
+The systematic offset is below 0.1 nV at every corner, since a capacitance-only extraction leaves the two cells' operating points equal. The offset sigma was 2.68 mV on the schematic alone over the same 30 samples, and 2.98 and 3.36 mV over two draws of 200 samples with the core extracted (doc/notes/offset-sigma.md). The margins hold over the input's 50 mV peak. The supply current is taken at tt, as the specification sets it.
+
+The drawn core passes DRC in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS (40 devices, 12 ports) and extracts 5982 fF of wiring on 43,111 um2.
+
+![sb_core layout](sb_core.png)
+
+## Input window
+
+The gain rows are taken with IN at REF. The composite runs near weak inversion, so its transconductance follows the exponential of the input and the small-signal gain moves by about 0.06 dB a millivolt of DC offset between IN and REF. The table gives the range of IN - REF over which the gain at 1 MHz stays within the specification's 4.5 to 7.5 dB, from the window bench (benches/window.sp, 15 mV steps, interpolated) run by `make curves` at commit b7c3007 on 2026-12-25 with the core extracted.
+
+| corner | low end (mV) | high end (mV) | gain at IN = REF (dB) |
+|---|---|---|---|
+| tt | -8.0 | 39.9 | 7.01 |
+| ss_cold | -31.5 | 10.7 | 5.26 |
+| ff_hot | -3.6 | 50.6 | 7.30 |
+| fs_hot | -20.4 | 36.4 | 6.45 |
+| sf_cold | -33.5 | 8.2 | 5.09 |
+
+Over all five corners the gain row holds for IN - REF between -3.6 and +8.2 mV only, so REF must carry the mixer's DC level to within a few millivolts. Below about -120 to -150 mV, by corner, the main cell starves and the gain collapses. The same exponential sets the THD of the Curves section.
+
+## Model
+
+model/speedbalun.py describes the converter by its equations, and model/blocks.py takes their parameters from four block benches in benches/model, run at the corner on the sign-off's own netlists (the core extracted). The model is the bench `model` of signoff/speedbalun.toml, run by `python3 -m model bench` at every corner.
+
+| bench | blocks | what it gives the model |
+|---|---|---|
+| core.sp | sb_core with sb_bias, LP and LN held at the load level | the two paths' currents per volt of source from 100 kHz to 1 GHz, the follower gain A_in, the output admittance at LP, the input noise of the core and of the bias, and the output current change for a millivolt on each gate group and resistor |
+| load.sp | sb_load with both sb_buf, the wires and the filter inputs, driven by a differential current | the load level, the differential load impedance, the buffers' gain, and the loads' noise |
+| buffer.sp | one sb_buf with its filter input | the buffer's input noise and its output change for a millivolt on each device |
+| circuit.sp | the whole circuit | the transistors' gain, phase error and input noise, for comparison |
+
+The differential gain is 2 A_in gm R_L A_buf, where gm is each path's current per volt at the composite's gate, R_L the load with the core's output admittance across it, and A_buf the buffer gain. Each path is fitted by a gain, a pole pair and a delay between 5 and 300 MHz, the buffers between 100 kHz and 100 MHz, and the load by a resistor and a capacitor. The phase error and the imbalance are the angle and the ratio of the two paths. The input noise is the root sum of four terms: the core's and the bias's input noise, the loads' noise current over the differential transconductance, and the two buffers' input noise over the gain to LP and LN. The output offset sigma adds, in power, the kit's threshold mismatch of each gate group (its coefficient over the root of the gate area) and the head and body mismatch of each resistor, each times the output change that a millivolt on it gives.
+
+| figure | unit | source | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|---|---|
+| gain at 1 MHz | dB | model | 6.96 | 5.23 | 7.23 | 6.37 | 5.05 |
+| gain at 1 MHz | dB | extracted | 7.01 | 5.26 | 7.30 | 6.45 | 5.09 |
+| bandwidth | MHz | model | 97.7 | 87.1 | 106 | 98.1 | 89.7 |
+| bandwidth | MHz | extracted | 101 | 87.5 | 110 | 101 | 89.4 |
+| phase error at 20 MHz | deg | model | 1.60 | 2.00 | 1.34 | 1.45 | 2.06 |
+| phase error at 20 MHz | deg | extracted | 1.25 | 1.86 | 0.88 | 1.06 | 1.89 |
+| imbalance at 20 MHz | dB | model | 0.18 | 0.18 | 0.19 | 0.25 | 0.20 |
+| input noise at 10 MHz | nV/rtHz | model | 9.31 | 9.88 | 9.87 | 10.5 | 10.1 |
+| input noise at 10 MHz | nV/rtHz | extracted | 9.32 | 9.91 | 9.87 | 10.5 | 10.1 |
+| output offset sigma | mV | model | 3.24 | 2.73 | 3.53 | 3.33 | 2.69 |
+| A_in | | model | 0.985 | 0.984 | 0.986 | 0.985 | 0.984 |
+| gm | mS | model | 1.48 | 1.11 | 1.73 | 1.60 | 1.08 |
+| R_L with the core's output | Ohm | model | 813 | 904 | 717 | 708 | 907 |
+| A_buf | | model | 0.937 | 0.926 | 0.938 | 0.935 | 0.925 |
+| core input noise | nV/rtHz | model | 8.42 | 8.77 | 8.88 | 9.40 | 8.91 |
+| bias input noise | nV/rtHz | model | 0.34 | 0.31 | 0.37 | 0.35 | 0.32 |
+| load noise at the input | nV/rtHz | model | 2.13 | 2.49 | 2.12 | 2.31 | 2.54 |
+| buffer noise at the input | nV/rtHz | model | 3.33 | 3.80 | 3.74 | 3.97 | 3.99 |
+| burst SNR, 100 uV peak, 4 MHz | dB | model | 11.2 | 10.7 | 10.7 | 10.2 | 10.5 |
+
+The model's input noise lies within 0.3 % of the transistors' at every corner, against the 15 % of its row. Its gain lies 0.03 to 0.08 dB low. Its phase error lies 0.14 to 0.46 degrees above the transistors', because it takes each path with its outputs held and leaves out couplings between the blocks that the separate benches do not hold. A run of the whole circuit at tt outside CI gave 1.80 degrees between LP and LN and 1.25 degrees at the outputs (doc/notes/model-path-fit.md). Its imbalance (0.18 to 0.25 dB) is that of the two paths alone, and the transistors' outputs balance to within 0.07 to 0.13 dB, so the model overstates it. The offset sigma is the root sum of the groups. At tt the composite PMOS of each cell gives 1.20 mV, the bottom device 0.70 mV, the PMOS mirror output devices 0.65 mV and the flipped followers 0.65 mV. The model's 3.24 mV at tt compares with 2.73 mV from the 30-sample mismatch run and 2.98 and 3.36 mV from two 200-sample draws.
+
+The burst SNR passes a 2.048 ms wake-up burst (a 512-bit preamble and a 3584-bit address from a fixed seed, 2 Mb/s on a 10 MHz IF) through the model's gain, with input noise drawn from a seeded generator at the model's density, and takes the on-bit signal power over the noise power in a 4 MHz band about the IF. Its record against input level at every corner is in doc/records.md.
+
+## Curves
+
+The curves are drawn by doc/plots.py from the run folders of `make curves` at commit b7c3007 on 2026-12-25, with the core extracted. doc/curves/README.md lists their benches and options.
+
+Gain and phase error against frequency, at the five corners, with the limits of the gain and phase error rows.
+
+![gain and phase error](plots/gain_phase.png)
+
+Input-referred noise density, the 1 kOhm source made noiseless, with the noise row's limit at 10 MHz.
+
+![input noise](plots/noise.png)
+
+Untrimmed differential output offset of the 30 mismatch samples at tt.
+
+![offset histogram](plots/offset.png)
+
+Bias current, main cell current and output common mode after the 10 us supply ramp.
+
+![start-up](plots/startup.png)
+
+THD at 5 MHz against the differential output swing at tt, for inputs of 25 to 150 mV peak.
+
+![THD](plots/thd.png)
+
+Gain at 1 MHz against IN - REF, with the gain row's limits and the ends of each corner's window.
+
+![input window](plots/window.png)
+
+The model's burst SNR against input level at the five corners, from `make records`.
+
+![burst SNR](plots/snr.png)
+
+## Not met
+
+The THD stretch row is not met. At 0.5 Vpp of differential output and 5 MHz the transistors give -19 to -20 dBc against -40 dBc, because the composite runs near weak inversion and its transfer is exponential. The gain rises above the specification's 7.5 dB at eleven of forty crossings of process, temperature, supply and passives, all at 1.98 V, and the buffer's midpoint margin drops to 68 to 96 mV at five crossings (doc/notes/crossings.md). Both stand in signoff/pending.
