@@ -26,7 +26,7 @@ The input is level-shifted by an NMOS follower and drives a Park-Schaumann compo
 | VCM | | 0.8 | | V |
 | source resistance at IN | | 1 | | kOhm |
 | load on each output | | 0.5 pF and 20 kOhm to VSS | | |
-| IN - REF for the gain row (input window) | | see below | | mV |
+| IN - REF for the gain row at every corner (input window) | -3.6 | 0 | 8.2 | mV |
 
 The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high passives), ff_hot (1.98 V, 85 C, low passives), fs_hot (1.62 V, 85 C, low passives) and sf_cold (1.62 V, -20 C, high passives).
 
