@@ -11,7 +11,7 @@ import numpy as np
 from model import burst
 from model.blocks import ROOT, Bench, parameters
 from model.errors import BlockError
-from model.speedbalun import GAIN_FREQUENCY, PHASE_FREQUENCY, SPOT, Model, Parameters, Path as Pole
+from model.speedbalun import GAIN_FREQUENCY, PHASE_FREQUENCY, SPOT, Model, Parameters, Path as Pole, at
 
 # the stated burst: 100 uV peak at the input, 4 MHz about the IF
 BURST_LEVEL = 100e-6
@@ -45,12 +45,9 @@ def environment(name):
 
 def circuit_figures(reference):
     paths = reference["paths"]
-    frequency = paths["frequency"]
-    gain = (paths["outp"] - paths["outn"]) / paths["ins"]
-    index = int(np.argmin(abs(frequency - GAIN_FREQUENCY)))
-    phase = int(np.argmin(abs(frequency - PHASE_FREQUENCY)))
-    split = math.degrees(np.angle(paths["outp"][phase] / -paths["outn"][phase]))
-    return 20 * math.log10(abs(gain[index])), abs(split), reference["inoise"]
+    gain = (at(paths, "outp", GAIN_FREQUENCY) - at(paths, "outn", GAIN_FREQUENCY)) / at(paths, "ins", GAIN_FREQUENCY)
+    split = math.degrees(np.angle(at(paths, "outp", PHASE_FREQUENCY) / -at(paths, "outn", PHASE_FREQUENCY)))
+    return 20 * math.log10(abs(gain)), abs(split), reference["inoise"]
 
 
 def bench(arguments):

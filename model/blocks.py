@@ -8,6 +8,7 @@ import numpy as np
 
 from model import netlist
 from model.errors import BlockError
+from model.speedbalun import Parameters, at, fit_path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -132,10 +133,17 @@ def mismatch_constants(header):
             for match in re.finditer(r"(sw_mm_\w+)\s*=\s*([-+\d.eE]+)", text):
                 constants[match.group(1)] = float(match.group(2))
     factor = re.search(r"mismatch_factor\s*=\s*([-+\d.eE]+)", header)
-    if not constants:
-        raise BlockError("the header includes no models_global.spice with the kit's mismatch coefficients")
-    constants["factor"] = float(factor.group(1)) if factor else 1.0
+    if not constants or not factor:
+        raise BlockError("the header gives no mismatch_factor or includes no models_global.spice with the kit's mismatch coefficients")
+    constants["factor"] = float(factor.group(1))
     return constants
+
+
+def resistor_spread(constants, source, head, body):
+    """sigma of a res_high_po's resistance in Ohm, from its head and body"""
+    head_sigma = constants["sw_mm_sky130_fd_pr__res_generic_po_head"] / math.sqrt(source.width)
+    body_sigma = constants[f"sw_mm_sky130_fd_pr__{source.model}"] / math.sqrt(source.width * source.length)
+    return math.hypot(head * head_sigma, body * body_sigma) * constants["factor"]
 
 
 def sigma_shares(sources, values, constants, where):
@@ -151,10 +159,7 @@ def sigma_shares(sources, values, constants, where):
             shares.append((source, abs(change) * sigma))
         else:
             head, body, current = need(values, [f"head_{index}", f"body_{index}", f"current_{index}"], where)
-            head_sigma = constants["sw_mm_sky130_fd_pr__res_generic_po_head"] / math.sqrt(source.width)
-            body_sigma = constants[f"sw_mm_sky130_fd_pr__{source.model}"] / math.sqrt(source.width * source.length)
-            drop = math.hypot(head * head_sigma, body * body_sigma) * abs(current) * constants["factor"]
-            shares.append((source, abs(change) * drop))
+            shares.append((source, abs(change) * abs(current) * resistor_spread(constants, source, head, body)))
     return shares
 
 
@@ -171,6 +176,7 @@ class Bench:
         self.cells = Path(cells).read_text()
         self.top = Path(top).read_text()
         self.names = netlist.probe_names(self.cells)
+        self.constants = mismatch_constants(self.header)
         shutil.copyfile(header, self.folder / "header.spice")
         (self.folder / "cells.spice").write_text(self.cells)
         (self.folder / "top.spice").write_text(netlist.top_cell(self.top))
@@ -207,7 +213,7 @@ class Bench:
             "onoise": onoise,
             "noise": shares,
             "dc": (lp_dc * 1e-6, ln_dc * 1e-6),
-            "offset": sigma_shares(sources, values, mismatch_constants(self.header), "the core bench"),
+            "offset": sigma_shares(sources, values, self.constants, "the core bench"),
         }
 
     def buffer(self, level):
@@ -221,7 +227,7 @@ class Bench:
             "inoise": inoise,
             "onoise": onoise,
             "noise": shares,
-            "offset": sigma_shares(sources, values, mismatch_constants(self.header), "the buffer bench"),
+            "offset": sigma_shares(sources, values, self.constants, "the buffer bench"),
         }
 
     def circuit(self):
@@ -241,8 +247,6 @@ def resistor_geometry(cells, cell, node):
 
 
 def parameters(bench, corner):
-    from model.speedbalun import Parameters, fit_path, at
-
     load = bench.load()
     core = bench.core(load["level"])
     buffer = bench.buffer(load["level"])
@@ -279,18 +283,14 @@ def parameters(bench, corner):
 
     core_noise = core["inoise"] * share(core, "xcore")
     bias_noise = core["inoise"] * share(core, "xbias")
-    load_noise = math.sqrt(load["noise"]["xload"]) / spot if "xload" in load["noise"] else None
-    if load_noise is None:
+    if "xload" not in load["noise"]:
         raise BlockError("the noise list of the load bench names no xload")
+    load_noise = math.sqrt(load["noise"]["xload"]) / spot
     buffer_noise = buffer["inoise"] * share(buffer, "xbuf")
 
     # offset
-    constants = mismatch_constants(bench.header)
     resistor = resistor_geometry(bench.cells, "sb_load", "lp")
-    head_sigma = constants["sw_mm_sky130_fd_pr__res_generic_po_head"] / math.sqrt(resistor.width)
-    body_sigma = constants["sw_mm_sky130_fd_pr__res_high_po"] / math.sqrt(resistor.width * resistor.length)
-    spread = math.hypot(load["head"] * head_sigma, load["body"] * body_sigma) * constants["factor"]
-    load_offset = math.hypot(*core["dc"]) * spread
+    load_offset = math.hypot(*core["dc"]) * resistor_spread(bench.constants, resistor, load["head"], load["body"])
 
     return Parameters(
         corner=corner,

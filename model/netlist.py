@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from model.errors import BlockError
 
@@ -26,6 +26,7 @@ class Source:
     width: float
     length: float
     resistor: str = ""
+    node: str = ""
 
 
 def parameters(words):
@@ -92,57 +93,52 @@ def with_sources(text, blocks):
     def rewrite(cell_name):
         if cell_name in rewritten:
             return rewritten[cell_name]
-        cell = cells[cell_name]
         groups = {}
         lines = []
         local = []
-        for line in cell.lines:
+        for line in cells[cell_name].lines:
             words = line.split()
-            if not words or not words[0][0] in "xX":
+            if not words or words[0][0] not in "xX":
                 lines.append(line)
                 continue
             nodes, model, values = instance(words)
+            nodes = [node.lower() for node in nodes]
             fet = FET.search(model)
             resistor = RESISTOR.search(model)
             mult = number(values.get("mult", "1"))
-            if fet and len(nodes) == 4 and nodes[0].lower() != nodes[2].lower():
-                drain, gate, source, body = (n.lower() for n in nodes)
+            if fet and len(nodes) == 4 and nodes[0] != nodes[2]:
+                drain, gate, source, body = nodes
                 length = number(values["l"])
                 key = (fet.group(1), gate, tuple(sorted((drain, source))), body, length)
                 if key not in groups:
-                    groups[key] = [len(local), 0.0]
-                    local.append(("fet", fet.group(1), gate, f"{fet.group(1)} gate {gate} channel {'/'.join(key[2])}",
-                                  length, None))
-                index = groups[key][0]
-                local[index] = local[index][:5] + ((local[index][5] or 0.0) + number(values["w"]) * mult,)
+                    groups[key] = len(local)
+                    local.append(Source("", "", "fet", fet.group(1), f"{fet.group(1)} gate {gate} channel {'/'.join(key[2])}",
+                                        0.0, length, node=gate))
+                index = groups[key]
+                local[index].width += number(values["w"]) * mult
                 words[2] = f"sens_g{index}"
                 lines.append(" ".join(words))
-            elif resistor and len(nodes) == 3 and nodes[0].lower() != nodes[1].lower():
+            elif resistor and len(nodes) == 3 and nodes[0] != nodes[1]:
                 index = len(local)
                 # the kit's fixed-width cells name their width and hold the resistor one level down
                 fixed = resistor.group(2) is not None
                 width = float(f"{resistor.group(2)}.{resistor.group(3)}") if fixed else number(values["w"])
-                width *= mult
-                length = number(values["l"])
-                local.append(("res", resistor.group(1), nodes[0].lower(),
-                              f"{resistor.group(1)} {nodes[0].lower()} to {nodes[1].lower()}",
-                              length, width, words[0].lower() + (".x0" if fixed else "")))
+                local.append(Source("", "", "res", resistor.group(1), f"{resistor.group(1)} {nodes[0]} to {nodes[1]}",
+                                    width * mult, number(values["l"]), words[0].lower() + (".x0" if fixed else ""), node=nodes[0]))
                 words[1] = f"sens_r{index}"
                 lines.append(" ".join(words))
             else:
                 lines.append(line)
         for index, item in enumerate(local):
-            node = f"sens_g{index}" if item[0] == "fet" else f"sens_r{index}"
-            lines.append(f"Vsens{index} {node} {item[2]} 0")
+            lines.append(f"Vsens{index} sens_{'g' if item.kind == 'fet' else 'r'}{index} {item.node} 0")
         rewritten[cell_name] = (lines, local)
         return rewritten[cell_name]
 
     def walk(cell_name, path, block):
         lines, local = rewrite(cell_name)
         for index, item in enumerate(local):
-            kind, model, _, label, length, width = item[:6]
-            resistor = f"{path}.{item[6]}" if kind == "res" else ""
-            sources.append(Source(f"v.{path}.vsens{index}", block, kind, model, label, width, length, resistor))
+            resistor = f"{path}.{item.resistor}" if item.kind == "res" else ""
+            sources.append(replace(item, path=f"v.{path}.vsens{index}", block=block, resistor=resistor))
         for line in lines:
             words = line.split()
             if words and words[0][0] in "xX":

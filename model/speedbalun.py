@@ -6,7 +6,6 @@ from scipy.optimize import brentq, least_squares
 
 from model.errors import BlockError
 
-BOLTZMANN = 1.380649e-23
 SPOT = 10e6
 PHASE_FREQUENCY = 20e6
 GAIN_FREQUENCY = 1e6
