@@ -2,8 +2,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tone
 CORNER ?= tt
-CORNERS := tt ss_cold ff_hot fs_hot sf_cold
-CURVE_CORNERS ?= tt,ss_cold,ff_hot,fs_hot,sf_cold
+CORNERS := tt ss_cold ff_cold fs_hot sf_cold
+CURVE_CORNERS ?= tt,ss_cold,ff_cold,fs_hot,sf_cold
 CURVES := build/curves
 
 .PHONY: setup tone sim layout pytest signoff test records curves clean

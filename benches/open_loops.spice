@@ -1,8 +1,8 @@
 * the top level's wiring with the common-mode loop (FB to VCMX), the VB loop (VBD to VBR), the
 * local loop of the VCMX follower (SHUNT to FB) and the main cell's flipped-follower loop (HM to GM) brought out
 .subckt speedbalun_open VDD VSS IN REF VCM OUTP OUTN FB VCMX VBD VBR SHUNT GM HM
-xbias VDD VSS REF NB PB NC VBD VBR PO sb_bias
-xcore VDD VSS IN REF VBD NB NC PB LP LN GM HM sb_core
+xbias VDD VSS REF NB PB NC VBD VBR PO VDDF sb_bias
+xcore VDD VSS IN REF VBD NB NC PB LP LN GM HM VDDF sb_core
 xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB SHUNT sb_load
 xbufp VDD VSS LP OUTP NB PO sb_buf
 xbufn VDD VSS LN OUTN NB PO sb_buf

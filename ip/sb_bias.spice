@@ -1,11 +1,11 @@
-.subckt sb_bias VDD VSS REF NB PB NC VB VBR PO
+.subckt sb_bias VDD VSS REF NB PB NC VB VBR PO VDDF
 
 * beta multiplier
 * 20/1 runs near the composite's gm/Id (about 20 per volt at tt), 4x wider for the log step
 XM1 G G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=51.16 ps=51.16
 XM2 PB G R VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 * as wide as the loads, so the bias current follows their corner
-XRB R VSS VSS sky130_fd_pr__res_high_po w=2.85 l=53.6
+XRM R VSS VSS sky130_fd_pr__res_high_po w=2.85 l=53.6
 * 10/1 at 10 uA sets the pb density of 1 uA/um
 XP1 G PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XP2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -35,7 +35,8 @@ XN4 NC NC NX VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41
 XN5 NX VSS VSS sky130_fd_pr__res_high_po w=0.69 l=23
 
 * quarter-scale replica of one sb_gm stack at ref, same densities and drain voltages
-XRF VDD REF RL RL sky130_fd_pr__nfet_01v8_lvt w=140 l=0.7 nf=7 ad=40.6 as=40.6 pd=284 ps=284
+XRF RD REF RL RL sky130_fd_pr__nfet_01v8_lvt w=140 l=0.7 nf=7 ad=40.6 as=40.6 pd=284 ps=284
+XRD VDD VDDF RD VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=102 ps=102
 XRS RL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=3 nf=3 ad=14.5 as=14.5 pd=102 ps=102
 * gate on its own port so a bench can break the loop there
 XRN VDD VBR RS RS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=20 ad=116 as=116 pd=812 ps=812
@@ -56,4 +57,9 @@ XN8 PV NC NK VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=1
 * deep weak inversion and long, so the 14 uA source stays saturated with 0.15 V across it
 XP7 PV PV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=3 nf=10 ad=72.5 as=72.5 pd=505.8 ps=505.8
 XP8 VB PV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=350 l=3 nf=14 ad=101.5 as=101.5 pd=708.12 ps=708.12
+
+* filtered supply for the follower drain shields, about 200 kohm and 7 pf, a corner near 110 khz
+* it carries only gate leakage, so VDDF sits at VDD in dc
+XRVF VDD VDDF VSS sky130_fd_pr__res_high_po w=0.35 l=220
+XCVF VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 .ends sb_bias

@@ -1,8 +1,10 @@
-.subckt sb_gm VDD VSS IN VB NB NC PB G H
+.subckt sb_gm VDD VSS IN VB NB NC PB G H VDDF
 
 * input follower, body at source in its own p-well
 * wide for a low vgs, which lifts S at fs_hot
-XMF VDD IN INL INL sky130_fd_pr__nfet_01v8_lvt w=560 l=0.7 nf=28 ad=162 as=162 pd=1137 ps=1137
+XMF D IN INL INL sky130_fd_pr__nfet_01v8_lvt w=560 l=0.7 nf=28 ad=162 as=162 pd=1137 ps=1137
+* drain shield, gate on the filtered supply, so that the follower's drain capacitance couples no ripple into IN
+XMD VDD VDDF D VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=10 ad=58 as=58 pd=406 ps=406
 * follower sink, long for low flicker noise and a small share of the offset
 XMS INL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=3 nf=10 ad=58 as=58 pd=406 ps=406
 

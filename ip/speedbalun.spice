@@ -4,8 +4,8 @@
 .include sb_buf.spice
 .subckt speedbalun VDD VSS IN REF VCM OUTP OUTN
 
-xbias VDD VSS REF NB PB NC VB VB PO sb_bias
-xcore VDD VSS IN REF VB NB NC PB LP LN GM GM sb_core
+xbias VDD VSS REF NB PB NC VB VB PO VDDF sb_bias
+xcore VDD VSS IN REF VB NB NC PB LP LN GM GM VDDF sb_core
 xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX VCMX VCMX sb_load
 xbufp VDD VSS LP OUTP NB PO sb_buf
 xbufn VDD VSS LN OUTN NB PO sb_buf
