@@ -4,6 +4,7 @@
 # halves is 18 to 27% higher than the schematic's single instance; resistors stay whole until the schematic splits them too
 set sizes {
     follower     {nfet 560  0.7   28 7}
+    shield       {nfet 200  0.5   10 5}
     sink         {nfet 200  3     10 2}
     compn        {nfet 1600 1     80 20}
     compp        {pfet 1200 0.35  60 6}
@@ -16,6 +17,7 @@ set sizes {
     bottomres    {res  5.73 17.44 1}
     copyres      {res  5.73 10.29 1}
     mirrorres    {res  5.73 13.31 1}
+    inputres     {res  2.85 7.5   1}
     compensation {cap  23   23}
 }
 
@@ -23,8 +25,9 @@ set sizes {
 set devices {}
 proc add {name size nets} { dict set ::devices $name [list $size $nets] }
 # the main cell's flipped follower drains into HM, joined to GM at the level above
-foreach {cell in g h} {main IN GM HM replica REF g_replica g_replica} {
-    add follower_$cell follower [list VDD $in inl_$cell inl_$cell]
+foreach {cell in g h} {main IN GM HM replica REFS g_replica g_replica} {
+    add follower_$cell follower [list d_$cell $in inl_$cell inl_$cell]
+    add shield_$cell shield [list VDD VDDF d_$cell VSS]
     add sink_$cell sink [list inl_$cell NB VSS VSS]
     add compn_$cell compn [list VDD VB s_$cell s_$cell]
     add compp_$cell compp [list b_$cell inl_$cell s_$cell VDD]
@@ -35,6 +38,7 @@ foreach {cell in g h} {main IN GM HM replica REF g_replica g_replica} {
     add source_$cell source [list $g PB VDD VDD]
     add compensation_$cell compensation [list $g VSS]
 }
+add inputres_replica inputres [list REFS REF]
 foreach {side g drain} {lp GM LP pm GM pgm ln g_replica LN pr g_replica pgr} {
     add copy_$side copy [list c_$side $g s_$side VSS]
     add cascode_$side cascode [list $drain NC c_$side VSS]
@@ -49,6 +53,8 @@ foreach {name drain gate} {diode_main pgm pgm mirror_ln LN pgm diode_replica pgr
 # at equal heights, so that its two levels mirror each other about the channel
 # the units of each group are interleaved in mirrored order, with a one-finger dummy at each row end;
 # a group ending in part/parts is one of several rows that share its units, every odd part in reversed order
+# the shields stand level with the followers across the channel, and the replica's input resistor at the channel end
+# of the row above them, its REFS end on the lower tracks, level with the followers' gates, so that D and REFS stay short
 set stacks {
     left {
         {{compn_main compn_replica 0/4}}
@@ -66,11 +72,12 @@ set stacks {
         {{flipped_main flipped_replica}}
         {{cascode_lp cascode_pm cascode_ln cascode_pr} {copy_lp copy_pm copy_ln copy_pr}}
         {{diode_main mirror_ln diode_replica mirror_lp}}
-        {{copyres_lp copyres_pm copyres_ln copyres_pr} {res_diode_main res_mirror_ln res_diode_replica res_mirror_lp}
+        {{shield_main shield_replica}}
+        {{inputres_replica} {copyres_lp copyres_pm copyres_ln copyres_pr} {res_diode_main res_mirror_ln res_diode_replica res_mirror_lp}
          {bottomres_main_a bottomres_replica_a bottomres_replica_b bottomres_main_b}}
     }
 }
-set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM}
+set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM VDDF}
 
 # geometry in um
 set track 0.6
