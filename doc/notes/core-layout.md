@@ -1,10 +1,10 @@
 # Core layout
 
-sb_core is drawn by layout/sb_core.tcl, one Magic script that calls the kit's device generators (nfet_01v8_lvt, pfet_01v8_lvt, res_high_po_5p73 and cap_mim_m3_1) and writes build/layout/sb_core.mag, its subcells and sb_core.gds. `make layout` runs it. Every size sits in the table at the top of the script (total w, l and fingers as in the schematic, then the fingers of one placed unit), and placement and wires are computed from that table and the row lists. doc/sb_core.png is drawn from the GDS by layout/picture.py.
+sb_core is drawn by layout/sb_core.tcl, one Magic script that calls the kit's device generators (nfet_01v8_lvt, pfet_01v8_lvt, res_high_po_5p73, res_high_po_2p85 and cap_mim_m3_1) and writes build/layout/sb_core.mag, its subcells and sb_core.gds. `make layout` runs it. Every size sits in the table at the top of the script (total w, l and fingers as in the schematic, then the fingers of one placed unit), and placement and wires are computed from that table and the row lists. doc/sb_core.png is drawn from the GDS by layout/picture.py.
 
 ## Placement
 
-The devices stand in fourteen rows in two stacks, left and right of one vertical trunk channel. Each row is a cell of its own whose tracks end at the channel; the left stack's cells are mirrored, so the order in the table below runs from the channel outward on both sides. Each row holds units of one finger width, and the units of matched devices are interleaved in mirrored order (A B B A, or A B C D D C B A for four devices). A long device group is folded over several rows: its units are shared evenly among the rows, and every other row takes the group in reverse order, so that the folded rows read A B B A over B A A B. A one-finger dummy with its gate, source and drain on the row's body net closes each end of a MOS row, and a resistor with both ends on VSS closes each end of the resistor row.
+The devices stand in fifteen rows in two stacks, left and right of one vertical trunk channel. Each row is a cell of its own whose tracks end at the channel; the left stack's cells are mirrored, so the order in the table below runs from the channel outward on both sides. Each row holds units of one finger width, and the units of matched devices are interleaved in mirrored order (A B B A, or A B C D D C B A for four devices). A long device group is folded over several rows: its units are shared evenly among the rows, and every other row takes the group in reverse order, so that the folded rows read A B B A over B A A B. A one-finger dummy with its gate, source and drain on the row's body net closes each end of a MOS row, and a resistor with both ends on VSS closes each end of the resistor row.
 
 | stack | row | devices | unit | units per device in the row | order from the channel | size (um) |
 |---|---|---|---|---|---|---|
@@ -21,15 +21,16 @@ The devices stand in fourteen rows in two stacks, left and right of one vertical
 | right | 4 | XMH of both cells | 1 finger of 5/0.5 | 1 | A B | 8.3 by 9.3 |
 | right | 5 | cascodes XMLP2, XMPD2, XRLN2, XRPD2, then copies XMLP1, XMPD1, XRLN1, XRPD1 | 1 finger of 20/0.5, 2 fingers of 20/0.5 | 5, 5 | A B C D D C B A, repeated | 88.0 by 26.7 |
 | right | 6 | PMOS mirrors XQMD1, XQMC1, XQRD1, XQRC1 | 6 fingers of 10/0.35 | 4 | A B C D D C B A, twice | 80.4 by 15.6 |
-| right | 7 | copy degeneration XRSLP, XRSPD, XRSLN, XRSRP, mirror degeneration XRMD, XRMC, XRRD, XRRC, then XRB1 and XRB2 of both cells | res_high_po 5.73 by 10.29, 13.31 and 17.44 | 1 | A B C D, A B C D, A B B A | 90.2 by 40.5 |
+| right | 7 | drain shields XMD of both cells | 5 fingers of 20/0.5 | 2 | A B B A | 24.3 by 24.3 |
+| right | 8 | the replica's input resistor XRR, copy degeneration XRSLP, XRSPD, XRSLN, XRSRP, mirror degeneration XRMD, XRMC, XRRD, XRRC, then XRB1 and XRB2 of both cells | res_high_po 2.85 by 7.5, then 5.73 by 10.29, 13.31 and 17.44 | 1 | A, A B C D, A B C D, A B B A | 90.8 by 42.9 |
 
-The composite's four rows open both stacks at the same heights. Since the left rows are mirrored, its lower level reads B A | A B across the channel and its upper level A B | B A, so the main and replica XMN have one centroid, on the channel's axis. XMP is folded over two rows of the left stack, and the other groups keep one row each, since they fit the stack's width of about 85 um. The copies share a row with their cascodes, cascodes nearest the channel, so that the tracks of LP, LN and the diode nodes stop at the cascodes. The three resistor groups share one row whose height is set by the longest resistor.
+The composite's four rows open both stacks at the same heights. Since the left rows are mirrored, its lower level reads B A | A B across the channel and its upper level A B | B A, so the main and replica XMN have one centroid, on the channel's axis. XMP is folded over two rows of the left stack, and the other groups keep one row each, since they fit the stack's width of about 85 um. The copies share a row with their cascodes, cascodes nearest the channel, so that the tracks of LP, LN and the diode nodes stop at the cascodes. The four resistor groups share one row whose height is set by the longest resistor. XRR stands nearest the channel, so that the dummy at that end takes its size, 2.85 by 7.5 um, and the row grows by 0.6 um only.
 
-The rows are ordered for short trunks: XMP stands above the composite (S), beside XMB and XMH across the channel (B), and below XCG, XMF and XMS (G and INL); the cascodes stand next to the PMOS mirrors (LP and LN).
+The rows are ordered for short trunks: XMP stands above the composite (S), beside XMB and XMH across the channel (B), and below XCG, XMF and XMS (G and INL); the cascodes stand next to the PMOS mirrors (LP and LN). The XMD row stands level with the XMF row across the channel, so that the trunks of each cell's D are 1 to 2 um long. The resistor row stands above it, and XRR's REFS end takes the row's lower tracks, level with the XMF row's gate tracks, so that the REFS trunk is as short as the IN trunk. A trial that put the XMD row above the resistor row kept the resistor trunks 26 um shorter but made the D trunks 44 um long, for the same area, and was dropped.
 
 ## Wells
 
-The NMOS rows on VSS and the resistor row sit in a p-tap ring, and the PMOS rows in an n-well with an n-tap ring on VDD. XMF (body at INL) and XMN (body at S) need isolated p-wells, so the XMF row and each XMN row sit in one deep n-well whose ring goes to VDD. Inside it, every run of units on one body gets its own p-well pocket with a p-tap ring on that body net, and n-well strips part the pockets. Each XMN row therefore has two pockets and the XMF row five (A, B B, A A, B B, A). Rows with a deep n-well stand 5.6 um apart, and 4.2 um from other rows; other rows stand 1 um apart.
+The NMOS rows on VSS, the XMD row among them, and the resistor row sit in a p-tap ring, and the PMOS rows in an n-well with an n-tap ring on VDD. XMF (body at INL) and XMN (body at S) need isolated p-wells, so the XMF row and each XMN row sit in one deep n-well whose ring goes to VDD. Inside it, every run of units on one body gets its own p-well pocket with a p-tap ring on that body net, and n-well strips part the pockets. Each XMN row therefore has two pockets and the XMF row five (A, B B, A A, B B, A). Rows with a deep n-well stand 5.6 um apart, and 4.2 um from other rows; other rows stand 1 um apart.
 
 ## Wiring
 
@@ -39,39 +40,71 @@ Every net that has more than one track, and every port, gets a vertical metal3 t
 
 ## Results
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS, with these results.
+`signoff run signoff/core.toml` at commit 74ec847 ends in SIGNOFF PASS, with these results.
 
 | check | result |
 |---|---|
 | drc | no violation in Magic's full rules and the kit's KLayout deck (density and antenna rules not run) |
-| lvs | 40 devices and 12 ports match |
-| pex | 5982 fF of wiring capacitance, no resistance (parasitics "c") |
-| area | 43111 um2 (198.9 by 216.7 um), against 95520 um2 for the single stack it replaces |
-| fault core_gate_strap | caught by lvs |
+| lvs | 43 devices and 13 ports match |
+| pex | 6136 fF of wiring capacitance, no resistance (parasitics "c") |
+| area | 44407 um2 (199.5 by 222.6 um), 3.0% more than the 43111 um2 (198.9 by 216.7 um) before the shields, against 95520 um2 for the single stack |
+| fault core_gate_strap | caught by lvs: NB has two NMOS gates more in the layout and NC two fewer |
 
-The wiring capacitance of the main nets, summed over the capacitors on each net in build/extracted/sb_core.spice from `signoff extract signoff/core.toml sb_core`, is below, with the single-stack layout's values from the same command. The replica cell's nets are within 6% of the main cell's.
+The ports are labelled on their trunks in the channel, in the schematic's order.
 
-| net | two stacks (fF) | single stack (fF) |
-|---|---|---|
-| LP | 111 | 138 |
-| LN | 115 | 140 |
-| GM | 179 | 226 |
-| replica g | 188 | 235 |
-| main b | 304 | 339 |
-| main inl | 391 | 413 |
-| main s | 895 | 879 |
+| port | nets in the layout |
+|---|---|
+| VDD | drains of XMN and XMD, sources of XMI, PMOS bodies, mirror degeneration, n-well and deep n-well rings |
+| VSS | p-tap rings, sinks, degeneration, dummies, XCG's bottom plates |
+| IN | gates of the main cell's XMF |
+| REF | far end of XRR |
+| VB | gates of XMN |
+| NB | gates of XMS |
+| NC | gates of XMH and of the cascodes |
+| PB | gates of XMI |
+| LP, LN | drains of the cascodes and of the PMOS mirrors |
+| GM | the main cell's G: XCG, XMI, XMB and the main copies |
+| HM | drain of the main cell's XMH, joined to GM at the level above |
+| VDDF | gates of XMD |
+
+The wiring capacitance of the main nets, summed over the capacitors on each net in the run's build/signoff/core/netlists/sb_core.spice, is below. The column before the shields is the script of commit 5fc8acf extracted with `signoff extract signoff/core.toml sb_core` against the schematic of commit 3b42701, and the single stack's column is the earlier layout's, from the same command. The replica cell's nets are within 6% of the main cell's, except REFS, which carries 12% more than IN.
+
+| net | with the shields (fF) | before the shields (fF) | single stack (fF) |
+|---|---|---|---|
+| LP | 111 | 111 | 138 |
+| LN | 115 | 115 | 140 |
+| GM | 179 | 179 | 226 |
+| replica g | 188 | 188 | 235 |
+| main b | 304 | 304 | 339 |
+| main inl | 394 | 391 | 413 |
+| main s | 895 | 895 | 879 |
+| IN | 75 | 73 | |
+| REFS (REF before) | 84 | 74 | |
+| main d | 133 | | |
+| replica d | 131 | | |
 
 About 63 fF of LP lies between the drain columns of XQRC1 and XMLP2 and their own source columns and gates, and about 61 fF of LN likewise in XQMC1 and XRLN2; the schematic's estimate of 20 fF holds only the rest. S includes the pockets' well capacitance to the deep n-well: eight pockets now against five, which outweighs the shorter trunk.
 
-The core's row, core_gm, is the differential transconductance d(I(LP) - I(LN))/dV(IN) at IN = REF with LP and LN held at 0.9 V, from benches/core/transconductance.sp, whose bias lines are diodes and a 1/40 copy of one cell's follower and composite made in the bench. Its limits sit 10% outside the schematic's values. The extracted column is from `signoff run signoff/core.toml`, the schematic column from `signoff sim signoff/core.toml core --corner NAME --schematic`. The bench takes operating points only, so wiring capacitance cannot move it, and the extracted figures equal those of the single stack; the two columns differ by the drawn devices alone.
+REFS carries 9 fF more than IN, almost all of it to VSS, where REFS crosses the channel on metal4 and runs about 6 um in the resistor row. To VDD, IN carries 0.85 fF and REFS 1.18 fF, and to VDDF 0 and 0.004 fF. The IN trunk stands four lanes from the VDD trunk, and the short VDDF trunk stands 6 um below it. Of each cell's D, 61 fF lies to its INL and 27 fF to its input, both in the XMF row. The main INL gained 3 fF, because the drain track beside it in the XMF row is now D instead of VDD.
+
+The core's row, core_gm, is the differential transconductance d(I(LP) - I(LN))/dV(IN) at IN = REF with LP and LN held at 0.9 V, from benches/core/transconductance.sp, whose bias lines are diodes and a 1/40 copy of one cell's follower and composite made in the bench. The extracted column is from the run above, the schematic column from `signoff sim signoff/core.toml core --corner tt,ss_cold,ff_cold,fs_hot,sf_cold --schematic` at the same commit. The bench takes operating points only, so wiring capacitance cannot move it, and the two columns differ by the drawn devices alone. The limits of 2.0 to 2.95 mS were set 10% outside the schematic before the shields; the schematic now gives 2.54 to 2.87 mS, so the upper limit stands 3 to 4% above ff_cold and sf_cold.
 
 | corner | schematic (mS) | extracted (mS) |
 |---|---|---|
-| tt | 2.569 | 2.569 |
-| ss_cold | 2.642 | 2.623 |
-| ff_hot | 2.461 | 2.475 |
-| fs_hot | 2.229 | 2.246 |
-| sf_cold | 2.680 | 2.654 |
+| tt | 2.722 | 2.722 |
+| ss_cold | 2.836 | 2.816 |
+| ff_cold | 2.844 | 2.863 |
+| fs_hot | 2.536 | 2.556 |
+| sf_cold | 2.866 | 2.838 |
+
+With this core extracted, `signoff sim signoff/speedbalun.toml ac --corner tt` at the same commit gives 6.99 dB of gain and 1.22 degrees of phase error, and `signoff sim signoff/speedbalun.toml ripple --corner tt,ff_cold` gives the ripple below. The columns without wiring are the same run's decks rerun with ngspice after every wiring capacitor was taken out of cells.spice. They stand for the schematic, since the ripple bench probes nets by their extracted names and does not run on the schematic.
+
+| row | unit | limit | tt | ff_cold | tt, no wiring | ff_cold, no wiring |
+|---|---|---|---|---|---|---|
+| ripple_1mhz_db | dB | at most -60 | -94.4 | -86.8 | -124.5 | -90.1 |
+| ripple_20mhz_db | dB | at most -40 | -61.9 | -57.1 | -92.0 | -57.8 |
+
+At tt the wiring's differences between the two cells set the ripple. The same decks with each wiring capacitor averaged with its mirror in the other cell give -115.2 and -90.4 dB at tt. Averaged alone, the copies' nodes give -72.6 dB at 20 MHz, LP and LN -65.5 dB and INL -65.8 dB, while IN and REFS alone give -58.4 dB: the input side's small asymmetry offsets part of the rest instead of adding to it. At ff_cold the schematic's own imbalance sets the ripple.
 
 ## LVS sizes
 
@@ -87,7 +120,8 @@ Magic extracts every finger as a device of its own, with w equal to the finger w
 - The first lane packing kept the trunks of the left stack, of both stacks and of the right stack in lanes of their own and needed 25 lanes, a channel 42 um wide. Sharing the lanes, with only the choice among free lanes left to the side, needs 17.
 - A trial that put the resistor row below the copies, for shorter degeneration trunks, raised the lane count to 19, and was dropped.
 - The script failed with "can't use non-numeric string as operand", because the loop over the trunks reused the name of the trunk width. The width is now trunk_width.
+- A ripple run started at the same moment as an ac run stopped with "sb_core can't be extracted: the port VDDF has no label on a drawn shape of the top cell", although the layout held the label. The same run alone, and two later pairs of runs started together, extracted the core. The cause was not found, and every figure here is from a run that extracted it.
 
 ## Open
 
-Only the MOS units are in common-centroid order. The resistors, XMH and the caps have one unit per device and are interdigitated only. The left stack stands 22 um taller than the right. XCG could stand over another row, since the rows use no metal3 and its bottom plate is on VSS, and the two XMN rows of each stack could share one deep n-well; neither has been tried. LP and LN still carry about 50 fF of wiring each beyond the devices' own columns and gates.
+Only the MOS units are in common-centroid order. The resistors, XMH and the caps have one unit per device and are interdigitated only. The right stack now stands 6.4 um taller than the left, by the XMD row and the resistor row's two input tracks. XCG could stand over another row, since the rows use no metal3 and its bottom plate is on VSS, and the two XMN rows of each stack could share one deep n-well; neither has been tried. LP and LN still carry about 50 fF of wiring each beyond the devices' own columns and gates. The main INL carries 159 fF to VDD against the replica's 134 fF, most likely through its third pocket in the XMF row (A, B B, A A, B B, A), and with the copies, LP and LN it is one of the asymmetries that set the ripple at tt.
