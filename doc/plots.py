@@ -11,8 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold")
-COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "fs_hot": "tab:orange", "sf_cold": "tab:green"}
+CORNERS = ("tt", "ss_cold", "ff_cold", "fs_hot", "sf_cold")
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_cold": "tab:red", "fs_hot": "tab:orange", "sf_cold": "tab:green"}
 WHOLE_RUN = "build/signoff/speedbalun/spec"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s+=\s+(\S+)", re.MULTILINE)
 # 600 x 400 px

@@ -11,7 +11,7 @@ for record in csv.DictReader(open(sys.argv[1] if len(sys.argv) > 1 else "build/s
     rows[key][record["where"]] = record["value"]
     rows[key]["netlist"].add(record["netlist"])
 
-corners = ["tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold"]
+corners = ["tt", "ss_cold", "ff_cold", "fs_hot", "sf_cold"]
 print("| row | unit | netlist | " + " | ".join(corners) + " |")
 print("|---|---|---|" + "---|" * len(corners))
 for key in order:
