@@ -106,10 +106,16 @@ def sensitivity(sources, expression):
         '  set sensitivity_base = "$&sensitivity_base"',
     ]
     for index, source in enumerate(sources):
-        if source.kind == "res":
+        if source.kind == "res" and source.model == "res_xhigh_po":
+            # the kit draws this one with a head at each end and a voltage-dependent body, which has no resistance to read
+            lines.append(f"  let head = @r.{source.resistor}.rend1[resistance] + @r.{source.resistor}.rend2[resistance]")
+            lines.append(f"  let current = @r.{source.resistor}.rend1[i]")
+            lines.append(f"  let body = (v({source.resistor}.t1) - v({source.resistor}.t2))/current")
+        elif source.kind == "res":
             lines.append(f"  let head = @r.{source.resistor}.rhead[resistance]")
             lines.append(f"  let body = @r.{source.resistor}.rbody[resistance]")
             lines.append(f"  let current = @r.{source.resistor}.rbody[i]")
+        if source.kind == "res":
             lines.append(f'  echo "head_{index} = $&head"')
             lines.append(f'  echo "body_{index} = $&body"')
             lines.append(f'  echo "current_{index} = $&current"')
@@ -140,7 +146,7 @@ def mismatch_constants(header):
 
 
 def resistor_spread(constants, source, head, body):
-    """sigma of a res_high_po's resistance in Ohm, from its head and body"""
+    """sigma of a poly resistor's resistance in Ohm, from its head and body; both heads of a res_xhigh_po share one draw"""
     head_sigma = constants["sw_mm_sky130_fd_pr__res_generic_po_head"] / math.sqrt(source.width)
     body_sigma = constants[f"sw_mm_sky130_fd_pr__{source.model}"] / math.sqrt(source.width * source.length)
     return math.hypot(head * head_sigma, body * body_sigma) * constants["factor"]
