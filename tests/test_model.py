@@ -9,7 +9,7 @@ import pytest
 
 from model import BlockError
 from model.__main__ import load, save
-from model.blocks import figures, need, noise_shares, table
+from model.blocks import figures, need, noise_shares, sensitivity, table
 from model.netlist import with_sources
 from model.speedbalun import Model, Parameters, Path as Pole, fit_path
 
@@ -179,6 +179,21 @@ def test_sources_follow_gates_and_resistors():
     assert len(fets) == 1 and fets[0].width == 20.0 and fets[0].path == "v.xdut.vsens0"
     assert len(resistors) == 1 and resistors[0].width == 5.73 and resistors[0].resistor == "xdut.x3.x0"
     assert "Vsens0 sens_g0 a 0" in netlist
+
+
+def test_xhigh_resistor_is_read_from_its_two_heads():
+    text = "\n".join([
+        ".subckt cell VDD VSS A",
+        "X1 A VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=294",
+        "X2 A VDD VSS sky130_fd_pr__res_high_po w=0.35 l=100",
+        ".ends cell",
+    ])
+    _, sources = with_sources(text, {"cell": "xdut"})
+    deck = sensitivity(sources, "v(a)")
+    assert "@r.xdut.x1.rend1[resistance] + @r.xdut.x1.rend2[resistance]" in deck
+    assert "(v(xdut.x1.t1) - v(xdut.x1.t2))/current" in deck
+    assert "@r.xdut.x2.rhead[resistance]" in deck
+    assert deck.count('echo "head_') == 2 and deck.count('echo "current_') == 2
 
 
 def test_bench_outside_signoff_fails():
