@@ -105,3 +105,87 @@ The buffer change was reviewed by one reviewer who had only the specification an
      - Degrades noise margin
      - The degenerated source lowers it. The whole circuit gives 9.3 to 10.5 nV/rtHz against 15.
      - noise row at every corner.
+
+Review of the drawn converter
+-----------------------------
+
+The converter with its core drawn was read as at a design review, and its benches were run at crossings outside the locked corners. Findings 16 to 19 below come from those runs, findings 20 to 24 from one reviewer who had only the specification, the plan for the fixes and the modes, and the netlists. Findings 20 to 23 concern power-down and auto-reference, which are not built yet; they are covered by the work on the modes and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16. The gain follows the supply: 8.30 dB at ff, -20 C, 1.98 V, high passives, because the cell current rose by 18 % from 1.62 to 1.98 V.
+     - Misses gain
+     - ff_cold and fs_hot at 1.98 V are locked corners. Every PMOS copy of PB in sb_bias is cascoded, XM2 is cascoded, and the VB source's reference has its drain held at VB (doc/notes/bias-supply.md). The cell current moves by 0.75 to 3.9 % over the supply at every crossing.
+     - gain row at ff_cold and fs_hot; cell_current_supply row at every locked corner; the forty crossings (gain 5.00 to 6.86 dB, doc/notes/crossings.md).
+   * - 17. The buffer's midpoint sink runs out of room at fs, -20 C, 1.98 V, low passives (67.8 mV).
+     - Degrades margin
+     - The midpoint was resized: a wider follower and diode at lower current, and a longer sink (doc/notes/buffer-midpoint.md).
+     - buffer_headroom row at every locked corner; 128 mV or more at every crossing.
+   * - 18. Supply ripple reaches the differential output through the input follower's drain, -25.4 dB at 20 MHz at tt.
+     - Degrades margin
+     - The drains of both input followers and of the bias replica's follower are shielded by cascodes whose gates sit on VDDF, a line filtered from VDD. The next path was the mismatch of source impedance between IN (1 kOhm) and REF; the replica's input now takes REF through about 1 kOhm (XRR).
+     - supply_ripple_1mhz and supply_ripple_20mhz rows at every locked corner; -83.7 and -53.5 dB or better at every crossing.
+   * - 19. Two instances named XRB in sb_bias.
+     - Breaks a netlist compare
+     - The beta multiplier's resistor is XRM.
+     - sb_bias netlist.
+   * - 20. Power-down leaves LP, LN and VCMX floating.
+     - Misses the power-down current
+     - A pull-down on VCMX, in the power-down work.
+     - Not built; listed in signoff/pending.
+   * - 21. Leaving power-down in auto-reference knocks REF out of the input window.
+     - Misses the wake time
+     - The wake budget with REF undriven is the low-pass's settling, in the auto-reference work.
+     - Not built; listed in signoff/pending.
+   * - 22. With REF undriven, the bias replica's follower couples the supply into REF.
+     - Misses the ripple budget
+     - XRF's drain is shielded now (XRD); the ripple rows with REF undriven come with the auto-reference work.
+     - XRD in sb_bias; the REF-undriven rows are listed in signoff/pending.
+   * - 23. The VB source cannot take a cascode, and a longer one slows power-down exit.
+     - Closes one route to the supply budget
+     - The source stays single; its reference XP7 has its drain held at VB. The IN levels of auto-reference come with that work.
+     - cell_current_supply and vb_headroom rows (159 mV or more at every crossing); the auto-reference rows are listed in signoff/pending.
+   * - 24. Holding the current against the supply does not mend the midpoint at low supply.
+     - Degrades margin
+     - The midpoint was resized, as for finding 17.
+     - buffer_headroom row; 135 mV at fs, -20 C, 1.62 V, low passives.
+
+Review of the shields and the replica's input resistor
+------------------------------------------------------
+
+The change to the core and the bias for supply ripple was reviewed by one reviewer who had only the specification and the changed plan, and who ran failing cases at the corners with the core schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Mismatch moves the 1 MHz ripple: the two cells' offsets follow the supply through the cell current, and 20 of 40 seeds at tt read above -60 dB (worst -50.4 dB).
+     - Misses the ripple budget under mismatch
+     - The cell current now follows the supply by under 4 %. The ripple rows are judged at the nominal corners, as the specification states them.
+     - A 30-sample run at tt with the drawn core, recorded in signoff/pending with its figures.
+   * - With REF on the auto-reference capacitor, the replica sees about 10.9 kOhm against the 1 kOhm at IN, and the 1 MHz ripple reads -50 to -52 dB.
+     - Misses the ripple budget in auto-reference
+     - The auto-reference work.
+     - Listed in signoff/pending.
+   * - The auto-reference low-pass makes the start-up and the wake tens of microseconds.
+     - Misses the wake time in auto-reference
+     - The auto-reference work.
+     - Listed in signoff/pending.
+   * - The ripple depends on the source impedance at IN: 2 kOhm gives -39.9 dB at 20 MHz at tt, 500 Ohm -43.4 to -49.6 dB. VB, NC and S carry the ripple in common mode at -13 to -17 dB.
+     - Degrades margin for other sources
+     - None; the replica's resistor matches the specification's 1 kOhm source. The datasheet states the dependence.
+     - Datasheet, Supply ripple.
+   * - Figures of the plan corrected: XRR 837 to 1168 Ohm over the corners, the VDDF filter about 220 kOhm (183 to 259) with its corner near 100 kHz (76 to 135), VDDF carrying -34.5 to -36.8 dB of the ripple at 20 MHz through XMD's gate capacitance, VDD - VB at sf_cold 177 mV.
+     - Reports an estimate
+     - The comments in ip/ and the datasheet use the corrected figures.
+     - sb_bias and sb_core netlists.

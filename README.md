@@ -18,10 +18,10 @@ The input is shifted down by an NMOS follower and drives the PMOS gate of a Park
 
 | cell | file | content | view in sign-off |
 |---|---|---|---|
-| sb_gm | ip/sb_gm.spice | input follower 560/0.7 and its sink, composite (NMOS 1600/1, PMOS 1200/0.35 with its body at VDD), bottom node B held by a flipped voltage follower whose drain is a port of its own | inside sb_core |
-| sb_core | ip/sb_core.spice | main and replica sb_gm, degenerated and cascoded NMOS copies, degenerated PMOS mirrors 240/0.35 | drawn by layout/sb_core.tcl, extracted |
+| sb_gm | ip/sb_gm.spice | input follower 560/0.7 with its drain shielded by a cascode from VDDF, and its sink, composite (NMOS 1600/1, PMOS 1200/0.35 with its body at VDD), bottom node B held by a flipped voltage follower whose drain is a port of its own | inside sb_core |
+| sb_core | ip/sb_core.spice | main and replica sb_gm, the replica's input resistor of about 1 kOhm, degenerated and cascoded NMOS copies, degenerated PMOS mirrors 240/0.35 | drawn by layout/sb_core.tcl, extracted |
 | sb_load | ip/sb_load.spice | two res_high_po loads of about 0.85 kOhm, a slow common-mode amplifier (about 1 MHz), a super source follower with a snubber driving VCMX | schematic |
-| sb_bias | ip/sb_bias.spice | PTAT beta multiplier with res_high_po and start-up, NB, PB, PO and NC, the VB loop | schematic |
+| sb_bias | ip/sb_bias.spice | PTAT beta multiplier with res_high_po and start-up, its PMOS copies cascoded, NB, PB, PO and NC, the VB loop with its source's reference drain held at VB, the bias replica's drain shield, and VDDF filtered from VDD | schematic |
 | sb_buf | ip/sb_buf.spice | nfet_01v8 follower to MID, nfet_01v8_lvt diode from OUT to MID in one p-well, midpoint sink from NB, degenerated output source from PO, two instances | schematic |
 | speedbalun | ip/speedbalun.spice | top level, wiring and wire estimates | schematic |
 

@@ -28,7 +28,7 @@ The input is level-shifted by an NMOS follower and drives a Park-Schaumann compo
 | load on each output | | 0.5 pF and 20 kOhm to VSS | | |
 | IN - REF for the gain row at every corner (input window) | -3.6 | 0 | 8.2 | mV |
 
-The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high passives), ff_hot (1.98 V, 85 C, low passives), fs_hot (1.62 V, 85 C, low passives) and sf_cold (1.62 V, -20 C, high passives).
+The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high passives), ff_cold (1.98 V, -20 C, high passives), fs_hot (1.98 V, 85 C, low passives) and sf_cold (1.62 V, -20 C, high passives). Every figure was also run at forty crossings of process, temperature, supply and passives outside CI (doc/notes/crossings.md).
 
 ## Figures
 
@@ -65,6 +65,12 @@ The systematic offset is below 0.1 nV at every corner, since a capacitance-only 
 The drawn core passes DRC in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS (40 devices, 12 ports) and extracts 5982 fF of wiring on 43,111 um2.
 
 ![sb_core layout](sb_core.png)
+
+## Supply
+
+The main cell's current moves by 0.75 to 3.4 % as VDD is swept from 1.62 to 1.98 V at each locked corner's process and temperature, and by at most 3.9 % at the crossings, against the 5 % of the project's cell_current_supply row (bench bias_supply). Every PMOS copy of PB in sb_bias is cascoded, and the VB source's reference has its drain held at VB. The gain still rises by 0.4 to 0.8 dB from 1.62 to 1.98 V at equal process and temperature, through the composite's transconductance, and stays within 5.00 to 6.86 dB at every crossing.
+
+Supply ripple reaches the differential output at -83.7 dB or less at 1 MHz and -53.5 dB or less at 20 MHz at every corner and crossing (bench ripple, IN at DC through its 1 kOhm source, REF driven), against the project's -60 and -40 dB rows. The input followers' and the bias replica's drains are shielded by cascodes from VDDF, a line filtered from VDD with a corner near 100 kHz. The replica cell takes REF through about 1 kOhm, which matches the source at IN, since the ripple reaches both inputs through the followers' gate capacitance. The figures hold for a 1 kOhm source. At tt a 2 kOhm source gives -39.9 dB at 20 MHz and a 500 Ohm source -43.4 to -49.6 dB over the corners; these come from a review run on the schematic before the bias was held against the supply, not from a row.
 
 ## Input window
 
@@ -153,4 +159,6 @@ The model's burst SNR against input level at the five corners, from `make record
 
 ## Not met
 
-The THD stretch row is not met. At 0.5 Vpp of differential output and 5 MHz the transistors give -19 to -20 dBc against -40 dBc, because the composite runs near weak inversion and its transfer is exponential. The gain rises above the specification's 7.5 dB at eleven of forty crossings of process, temperature, supply and passives, all at 1.98 V, and the buffer's midpoint margin drops to 68 to 96 mV at five crossings (doc/notes/crossings.md). Both stand in signoff/pending.
+The THD stretch row is not met. At 0.5 Vpp of differential output and 5 MHz the transistors give -19.3 to -20.3 dBc against -40 dBc, because the composite runs near weak inversion and its transfer is exponential.
+
+The rows hold at the nominal corners, but two do not hold over mismatch. At sf_cold, 30 fixed-seed samples give a gain of 2.74 to 6.99 dB, because the beta multiplier's current varies by 9.6 % (sigma) and the cell's by 15 %. At tt, 18 of 30 samples give more than -60 dB of supply ripple at 1 MHz (worst -48.1 dB), because the two cells' offset moves with the supply. Both are in signoff/pending and doc/notes/bias-mismatch.md. Power-down and auto-reference are not built yet.

@@ -1,53 +1,56 @@
 # Crossings
 
-The headroom, ac and noise benches were run once outside CI at forty crossings: every process (tt, ss, ff, sf, fs) at -20 and 85 C, at 1.62 and 1.98 V, with the passives low and high. Each crossing was a temporary extra corner in an uncommitted copy of the limits files, run with `signoff sim` on the design of commit fe4981a. The ac and noise benches ran the whole circuit with the drawn core extracted, and the headroom bench the schematic (signoff/margins.toml), whose DC operating point the capacitance-only extraction does not move. The mismatch run and the transient rows were not repeated there.
+The ac, noise, ripple and bias_supply benches and the block benches of the load and the buffer were run once outside CI at forty crossings: every process (tt, ss, ff, sf, fs) at -20 and 85 C, at 1.62 and 1.98 V, with the passives low and high. Each crossing was a temporary extra corner in an uncommitted copy of the limits file, run with `signoff sim` on the design of commit 4cedc0e. The whole-circuit benches ran with the drawn core extracted; the headroom bench ran on the schematic (a copy of signoff/margins.toml with the same corners), whose DC operating point the capacitance-only extraction does not move. The cell current spread is the bias_supply bench's spread of the main cell's current over a sweep of 1.62 to 1.98 V at the crossing's process and temperature, so the two supply ends give the same sweep. The mismatch run was not repeated at the crossings.
 
-| crossing | gain (dB) | bandwidth (MHz) | phase error (deg) | noise (nV/rtHz) | composite (mV) | copy (mV) | sink (mV) | buffer (mV) | VB (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt -20 C 1.62 V low | 5.78 | 122 | 0.877 | 8.43 | 509 | 133 | 208 | 139 | 274 |
-| tt -20 C 1.62 V high | 5.91 | 82.8 | 1.47 | 9.43 | 504 | 133 | 231 | 164 | 288 |
-| tt -20 C 1.98 V low | **7.68** | 129 | 0.665 | 7.29 | 504 | 148 | 200 | 109 | 579 |
-| tt -20 C 1.98 V high | **7.93** | 86.7 | 1.07 | 8.09 | 498 | 148 | 224 | 131 | 593 |
-| tt 85 C 1.62 V low | 6.14 | 106 | 0.938 | 10.7 | 309 | 170 | 217 | 157 | 434 |
-| tt 85 C 1.62 V high | 6.34 | 73.3 | 1.52 | 11.8 | 301 | 173 | 248 | 190 | 451 |
-| tt 85 C 1.98 V low | 7.37 | 110 | 0.741 | 9.74 | 306 | 151 | 210 | 133 | 740 |
-| tt 85 C 1.98 V high | **7.65** | 75 | 1.17 | 10.8 | 297 | 174 | 241 | 164 | 757 |
-| ss -20 C 1.62 V low | 5.14 | 123 | 0.927 | 8.84 | 598 | 129 | 185 | 121 | 190 |
-| ss -20 C 1.62 V high | 5.26 | 84 | 1.6 | 9.91 | 593 | 128 | 208 | 147 | 204 |
-| ss -20 C 1.98 V low | 7.25 | 131 | 0.67 | 7.49 | 595 | 141 | 177 | **89.4** | 491 |
-| ss -20 C 1.98 V high | 7.47 | 89 | 1.12 | 8.34 | 588 | 141 | 200 | 113 | 506 |
-| ss 85 C 1.62 V low | 5.91 | 108 | 0.983 | 10.8 | 399 | 158 | 193 | 135 | 350 |
-| ss 85 C 1.62 V high | 6.08 | 75.6 | 1.61 | 12 | 391 | 161 | 224 | 169 | 367 |
-| ss 85 C 1.98 V low | 7.28 | 113 | 0.76 | 9.75 | 398 | 166 | 185 | 110 | 653 |
-| ss 85 C 1.98 V high | **7.55** | 78.2 | 1.21 | 10.8 | 388 | 182 | 216 | 142 | 670 |
-| ff -20 C 1.62 V low | 6.26 | 121 | 0.826 | 8.15 | 420 | 140 | 231 | 158 | 359 |
-| ff -20 C 1.62 V high | 6.42 | 80.6 | 1.36 | 9.1 | 415 | 140 | 254 | 182 | 373 |
-| ff -20 C 1.98 V low | **8.03** | 126 | 0.649 | 7.15 | 413 | 156 | 224 | 129 | 666 |
-| ff -20 C 1.98 V high | **8.3** | 83.3 | 1.03 | 7.93 | 407 | 156 | 247 | 150 | 680 |
-| ff 85 C 1.62 V low | 6.22 | 102 | 0.882 | 10.7 | 217 | 186 | 241 | 179 | 518 |
-| ff 85 C 1.62 V high | 6.43 | 69.6 | 1.43 | 11.8 | 209 | 189 | 271 | 211 | 535 |
-| ff 85 C 1.98 V low | 7.3 | 105 | 0.706 | 9.87 | 212 | 136 | 234 | 157 | 827 |
-| ff 85 C 1.98 V high | **7.57** | 70.6 | 1.12 | 10.9 | 203 | 157 | 265 | 188 | 844 |
-| sf -20 C 1.62 V low | 4.94 | 126 | 0.984 | 9.05 | 677 | 138 | 247 | 184 | 157 |
-| sf -20 C 1.62 V high | 5.09 | 85.8 | 1.63 | 10.1 | 672 | 137 | 269 | 210 | 171 |
-| sf -20 C 1.98 V low | 7.2 | 134 | 0.698 | 7.59 | 674 | 149 | 238 | 151 | 457 |
-| sf -20 C 1.98 V high | 7.43 | 91 | 1.11 | 8.44 | 667 | 150 | 261 | 174 | 471 |
-| sf 85 C 1.62 V low | 5.71 | 111 | 0.987 | 11 | 477 | 172 | 257 | 200 | 321 |
-| sf 85 C 1.62 V high | 5.88 | 77.5 | 1.58 | 12.3 | 468 | 175 | 287 | 233 | 338 |
-| sf 85 C 1.98 V low | 7.07 | 116 | 0.745 | 9.96 | 475 | 171 | 248 | 174 | 624 |
-| sf 85 C 1.98 V high | 7.32 | 80.1 | 1.17 | 11 | 465 | 193 | 279 | 206 | 641 |
-| fs -20 C 1.62 V low | 6.3 | 117 | 0.779 | 8.07 | 336 | 133 | 170 | **95.6** | 394 |
-| fs -20 C 1.62 V high | 6.46 | 78.2 | 1.35 | 9.03 | 332 | 133 | 192 | 120 | 409 |
-| fs -20 C 1.98 V low | **8.01** | 122 | 0.628 | 7.11 | 330 | 148 | 163 | **67.8** | 703 |
-| fs -20 C 1.98 V high | **8.27** | 80.6 | 1.03 | 7.89 | 325 | 148 | 186 | **89.5** | 717 |
-| fs 85 C 1.62 V low | 6.45 | 96.8 | 0.879 | 10.5 | 135 | 170 | 178 | 113 | 548 |
-| fs 85 C 1.62 V high | 6.67 | 65.5 | 1.47 | 11.6 | 127 | 174 | 208 | 145 | 564 |
-| fs 85 C 1.98 V low | **7.56** | 98.5 | 0.737 | 9.69 | 128 | 128 | 170 | **91.9** | 856 |
-| fs 85 C 1.98 V high | **7.85** | 65.9 | 1.18 | 10.7 | 120 | 150 | 202 | 123 | 872 |
+| crossing | gain (dB) | bandwidth (MHz) | phase error (deg) | noise (nV/rtHz) | ripple 1 MHz (dB) | ripple 20 MHz (dB) | cell current spread (%) | composite (mV) | copy (mV) | sink (mV) | buffer (mV) | VB (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt -20 C 1.62 V low | 5.75 | 131 | 0.87 | 9.16 | -86.7 | -54.0 | 2.77 | 485 | 159 | 193 | 173 | 281 |
+| tt -20 C 1.62 V high | 5.24 | 91 | 1.43 | 10.83 | -86.3 | -60.3 | 2.53 | 484 | 164 | 218 | 208 | 301 |
+| tt -20 C 1.98 V low | 6.46 | 133 | 0.75 | 8.80 | -86.2 | -53.9 | 2.77 | 517 | 162 | 195 | 165 | 598 |
+| tt -20 C 1.98 V high | 5.95 | 92 | 1.17 | 10.40 | -85.7 | -60.1 | 2.53 | 519 | 166 | 221 | 201 | 619 |
+| tt 85 C 1.62 V low | 6.02 | 109 | 0.96 | 11.53 | -91.1 | -55.1 | 1.06 | 269 | 183 | 198 | 197 | 441 |
+| tt 85 C 1.62 V high | 5.60 | 77 | 1.57 | 13.46 | -84.4 | -55.0 | 1.20 | 264 | 225 | 233 | 240 | 464 |
+| tt 85 C 1.98 V low | 6.47 | 111 | 0.84 | 11.27 | -90.4 | -55.0 | 1.06 | 298 | 157 | 200 | 192 | 758 |
+| tt 85 C 1.98 V high | 6.11 | 78 | 1.30 | 13.11 | -84.0 | -55.0 | 1.20 | 300 | 207 | 236 | 235 | 782 |
+| ss -20 C 1.62 V low | 5.68 | 134 | 0.86 | 9.18 | -86.3 | -53.9 | 3.90 | 572 | 147 | 167 | 148 | 192 |
+| ss -20 C 1.62 V high | 5.18 | 94 | 1.46 | 10.85 | -86.4 | -60.9 | 3.40 | 569 | 153 | 193 | 184 | 212 |
+| ss -20 C 1.98 V low | 6.49 | 136 | 0.73 | 8.74 | -85.9 | -53.7 | 3.90 | 603 | 151 | 169 | 140 | 506 |
+| ss -20 C 1.98 V high | 5.97 | 95 | 1.19 | 10.34 | -85.7 | -60.6 | 3.40 | 603 | 156 | 195 | 175 | 526 |
+| ss 85 C 1.62 V low | 6.21 | 112 | 0.96 | 11.32 | -90.4 | -54.7 | 1.46 | 355 | 186 | 171 | 169 | 352 |
+| ss 85 C 1.62 V high | 5.80 | 80 | 1.61 | 13.21 | -84.1 | -55.1 | 1.44 | 348 | 212 | 206 | 213 | 376 |
+| ss 85 C 1.98 V low | 6.70 | 114 | 0.85 | 11.03 | -89.7 | -54.7 | 1.46 | 384 | 158 | 174 | 164 | 667 |
+| ss 85 C 1.98 V high | 6.32 | 81 | 1.34 | 12.85 | -83.7 | -55.1 | 1.44 | 385 | 208 | 209 | 208 | 691 |
+| ff -20 C 1.62 V low | 5.75 | 128 | 0.86 | 9.20 | -87.2 | -54.1 | 2.13 | 399 | 171 | 218 | 198 | 371 |
+| ff -20 C 1.62 V high | 5.23 | 87 | 1.38 | 10.88 | -86.4 | -59.8 | 2.02 | 400 | 176 | 244 | 233 | 391 |
+| ff -20 C 1.98 V low | 6.41 | 130 | 0.74 | 8.88 | -86.6 | -54.0 | 2.13 | 432 | 174 | 221 | 191 | 691 |
+| ff -20 C 1.98 V high | 5.90 | 88 | 1.13 | 10.48 | -85.8 | -59.6 | 2.02 | 436 | 177 | 247 | 226 | 711 |
+| ff 85 C 1.62 V low | 5.77 | 105 | 0.93 | 11.79 | -92.0 | -55.5 | 0.82 | 181 | 178 | 224 | 224 | 528 |
+| ff 85 C 1.62 V high | 5.33 | 73 | 1.51 | 13.78 | -84.8 | -55.0 | 1.15 | 178 | 220 | 258 | 267 | 552 |
+| ff 85 C 1.98 V low | 6.19 | 107 | 0.81 | 11.53 | -91.1 | -55.5 | 0.82 | 209 | 152 | 227 | 220 | 848 |
+| ff 85 C 1.98 V high | 5.84 | 74 | 1.25 | 13.41 | -84.3 | -55.0 | 1.15 | 213 | 202 | 262 | 262 | 872 |
+| sf -20 C 1.62 V low | 5.48 | 136 | 0.93 | 9.35 | -87.4 | -53.7 | 3.94 | 644 | 164 | 229 | 210 | 159 |
+| sf -20 C 1.62 V high | 5.00 | 95 | 1.51 | 11.04 | -86.6 | -59.8 | 3.36 | 642 | 168 | 254 | 245 | 178 |
+| sf -20 C 1.98 V low | 6.30 | 138 | 0.78 | 8.92 | -86.7 | -53.5 | 3.94 | 679 | 165 | 231 | 202 | 473 |
+| sf -20 C 1.98 V high | 5.80 | 96 | 1.20 | 10.54 | -85.9 | -59.6 | 3.36 | 680 | 169 | 257 | 237 | 492 |
+| sf 85 C 1.62 V low | 5.75 | 115 | 0.97 | 11.70 | -91.9 | -54.9 | 1.37 | 423 | 183 | 234 | 235 | 326 |
+| sf 85 C 1.62 V high | 5.33 | 81 | 1.57 | 13.67 | -84.7 | -54.7 | 1.40 | 418 | 227 | 269 | 278 | 349 |
+| sf 85 C 1.98 V low | 6.26 | 117 | 0.84 | 11.40 | -91.1 | -54.9 | 1.37 | 458 | 161 | 237 | 229 | 640 |
+| sf 85 C 1.98 V high | 5.88 | 83 | 1.29 | 13.29 | -84.2 | -54.8 | 1.40 | 459 | 210 | 272 | 272 | 663 |
+| fs -20 C 1.62 V low | 5.95 | 126 | 0.77 | 9.04 | -86.1 | -54.4 | 2.42 | 322 | 156 | 156 | 135 | 405 |
+| fs -20 C 1.62 V high | 5.42 | 86 | 1.33 | 10.70 | -86.1 | -60.8 | 2.14 | 322 | 161 | 182 | 171 | 426 |
+| fs -20 C 1.98 V low | 6.62 | 127 | 0.69 | 8.70 | -85.7 | -54.3 | 2.42 | 351 | 160 | 159 | 128 | 725 |
+| fs -20 C 1.98 V high | 6.08 | 87 | 1.11 | 10.30 | -85.6 | -60.5 | 2.14 | 355 | 164 | 185 | 164 | 746 |
+| fs 85 C 1.62 V low | 6.46 | 98 | 0.92 | 11.29 | -90.2 | -55.2 | 0.75 | 109 | 178 | 159 | 155 | 553 |
+| fs 85 C 1.62 V high | 6.04 | 68 | 1.54 | 13.19 | -84.2 | -55.2 | 1.11 | 100 | 205 | 194 | 198 | 576 |
+| fs 85 C 1.98 V low | 6.86 | 101 | 0.84 | 11.06 | -89.1 | -55.3 | 0.75 | 125 | 140 | 162 | 151 | 871 |
+| fs 85 C 1.98 V high | 6.54 | 70 | 1.32 | 12.82 | -83.7 | -55.1 | 1.11 | 130 | 191 | 197 | 194 | 896 |
 
-Figures in bold miss their limit (gain 4.5 to 7.5 dB, bandwidth 50 MHz, phase error 3 degrees, noise 15 nV/rtHz, each margin 100 mV, VB 150 mV). Bandwidth, phase error, noise and the composite, copy, sink and VB margins hold at every crossing. Two things fail, mostly at 1.98 V, and both are listed in signoff/pending:
+Every figure meets its limit (gain 4.5 to 7.5 dB, bandwidth 50 MHz, phase error 3 degrees, noise 15 nV/rtHz, ripple -60 dB at 1 MHz and -40 dB at 20 MHz, cell current spread 5 %, each margin 100 mV, VB 150 mV). The gain spans 5.00 dB (sf, -20 C, 1.62 V, high passives) to 6.86 dB (fs, 85 C, 1.98 V, low passives), which leaves 0.50 dB and 0.64 dB to the row's ends against the 0.3 dB aimed for. The narrowest margins are the composite's at fs, 85 C, 1.62 V, high passives (100.4 mV against 100 mV) and the VB headroom at sf, -20 C, 1.62 V, low passives (159 mV against 150 mV). The buffer's midpoint keeps 128 mV or more, 135 mV at fs, -20 C, 1.62 V, low passives.
 
-- The gain passes 7.5 dB at eleven crossings, up to 8.30 dB at ff -20 C high passives, because the cell current rises by about 18 % from 1.62 to 1.98 V (see gain-supply).
-- The buffer's midpoint sink keeps only 68 to 96 mV at five crossings with low passives or at -20 C: ss and fs at -20 C and 1.98 V, fs at 85 C and 1.98 V, and fs at -20 C and 1.62 V. Low passives and a high supply both raise the bias current, so the lvt diode's gate-source voltage grows and MID falls toward the sink's saturation voltage, which the same current raises.
+The loop benches (cmloop, flipped) and the start-up bench were run at the same forty crossings. The common-mode loop keeps 93.6 degrees or more, the VB loop 90.1 degrees or more, the VCMX follower's loop 59.8 degrees (ff, 85 C, 1.62 V, low passives) and the flipped follower's 57.3 degrees (ss, -20 C, 1.62 V, low passives), against 55. The start-up takes at most 1.25 us after the ramp (sf, -20 C, 1.62 V, high passives).
 
-The first run of the crossings, on the first cut, had run the skew processes at 27 C and 1.8 V only and missed the fs 85 C 1.62 V failure that the locked fs_hot corner now holds. An earlier run on the schematic, before the core was drawn and before the buffer's output source was degenerated, gave the same two failures with gains 0.05 to 0.15 dB lower.
+The gain still rises by 0.4 to 0.8 dB from 1.62 to 1.98 V at equal process, temperature and passives, while the cell current moves by under 4 %. The model's block benches at tt, run at 1.62 and 1.98 V, put the rise in the composite's transconductance: 1.307 to 1.379 mS (5.5 %, 0.47 dB), with R_L 808 to 817 Ohm, A_buf 0.918 to 0.921 and A_in 0.983 to 0.984. The composite's transconductance grows faster than the cell's current, and the rest of the rise at the other crossings was not traced.
+
+The first runs of the crossings, on earlier designs, found the fs 85 C 1.62 V failure that the locked fs_hot corner then held, and later the gain above 7.5 dB at eleven crossings at 1.98 V (8.30 dB at ff, -20 C, high passives) with the buffer's midpoint at 68 to 96 mV at five crossings. Both are mended: the first by the bias against the supply (doc/notes/bias-supply.md), the second by the resized midpoint (doc/notes/buffer-midpoint.md).
+
+The buffer's block bench, with bench-made bias lines, measures its sink margin with the load node 150 mV below its level, three times the row's 50 mV input peak. There it keeps 70 to 81 mV at fs and ss, -20 C, and 105 mV or more elsewhere. The load's block bench held its common mode within 2 mV of VCM at every crossing.
