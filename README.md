@@ -38,53 +38,56 @@ The input is shifted down by an NMOS follower and drives the PMOS gate of a Park
 
 ## Results
 
-Every figure below was made by `make test` (`signoff run` on each configuration in signoff/) at commit b7c3007 on 2026-12-25 (the design of commit 0c774d0), and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's.
+Every figure below was made by `signoff run` on each configuration in signoff/ at commit d469d29 on 2026-12-25 (the design of commit 4cedc0e), and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's.
 
-| row | unit | limit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+| row | unit | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
-| gain | dB | 4.5 to 7.5 | 7.01 | 5.26 | 7.30 | 6.45 | 5.09 |
-| bandwidth | MHz | at least 50 | 101 | 87.5 | 110 | 101 | 89.4 |
-| phase_error | deg | at most 3 | 1.26 | 1.87 | 0.89 | 1.07 | 1.89 |
-| noise | nV/rtHz | at most 15 | 9.32 | 9.91 | 9.87 | 10.5 | 10.1 |
+| gain | dB | 4.5 to 7.5 | 6.08 | 5.18 | 5.90 | 6.86 | 5.00 |
+| bandwidth | MHz | at least 50 | 101 | 93.9 | 88.5 | 101 | 94.9 |
+| phase_error | deg | at most 3 | 1.12 | 1.46 | 1.13 | 0.84 | 1.51 |
+| noise | nV/rtHz | at most 15 | 10.9 | 10.9 | 10.5 | 11.1 | 11.0 |
 | offset | mV | at most 3 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| offset_sigma (30 samples) | mV | at most 4 | 2.73 | | | | |
-| supply_current | mA | at most 3 | 2.78 | | | | |
-| cm_loop_phase_margin | deg | at least 55 | 94.8 | 93.7 | 95.1 | 93.0 | 94.5 |
-| startup | us | at most 2 | 0 | 1.14 | 0 | 0 | 1.33 |
-| function_tt (burst) | dB | 4.5 to 7.5 | 6.99 | | | | |
-| function (tone) | dB | 4.5 to 7.5 | 6.99 | 5.30 | 7.24 | 6.37 | 5.13 |
-| imbalance (stretch) | dB | at most 0.2 | 0.071 | 0.070 | 0.069 | 0.132 | 0.094 |
-| thd (stretch) | dBc | at most -40 | -19.1 (unmet) | -19.0 (unmet) | -19.5 (unmet) | -20.2 (unmet) | -18.9 (unmet) |
-| model_noise | % | at most 15 | 0.048 | 0.27 | 0.071 | 0.025 | 0.27 |
+| offset_sigma (30 samples) | mV | at most 4 | 3.51 | | | | |
+| supply_current | mA | at most 3 | 2.66 | | | | |
+| cm_loop_phase_margin | deg | at least 55 | 95.0 | 94.6 | 96.0 | 93.8 | 95.6 |
+| startup | us | at most 2 | 0 | 1.01 | 0 | 0 | 1.25 |
+| function_tt (burst) | dB | 4.5 to 7.5 | 6.07 | | | | |
+| function (tone) | dB | 4.5 to 7.5 | 6.05 | 5.13 | 5.77 | 6.78 | 4.94 |
+| imbalance (stretch) | dB | at most 0.2 | 0.083 | 0.126 | 0.016 | 0.091 | 0.148 |
+| thd (stretch) | dBc | at most -40 | -19.8 (unmet) | -19.4 (unmet) | -19.4 (unmet) | -20.3 (unmet) | -19.3 (unmet) |
+| model_noise | % | at most 15 | 0.076 | 0.31 | 0.18 | 0.078 | 0.30 |
 
-The model_noise row is the Python model's input noise at 10 MHz against the whole circuit's .noise, both on the same netlists. The model, its figures beside the transistors' and its burst SNR are described in the [datasheet](doc/datasheet.md), which also gives the input window over which the gain row holds and the curves.
+The model_noise row is the Python model's input noise at 10 MHz against the whole circuit's .noise, both on the same netlists. The model, its figures beside the transistors' and its burst SNR are described in the [datasheet](doc/datasheet.md), which also gives the input window over which the gain row holds, the supply figures and the curves.
 
-The systematic offset is below 0.1 nV at every corner. The two cells are equal in the schematic, and a capacitance-only extraction does not move their DC operating points, so the drawn core's residue does not show here. The offset sigma on the schematic alone was 2.68 mV over the same 30 samples, and 200-sample runs are recorded in doc/notes/offset-sigma.md.
+The systematic offset is below 0.4 uV at every corner. The two cells are equal in the schematic, and a capacitance-only extraction does not move their DC operating points, so the drawn core's residue does not show here. 200-sample runs of an earlier design are recorded in doc/notes/offset-sigma.md.
 
-The project's own rows hold the loops' stability (same run, drawn core extracted) and the operating-point margins (signoff/margins.toml, on the schematic, whose DC operating point the extraction does not move). All are met.
+The project's own rows hold the loops' stability, the supply ripple and the cell current against the supply (same run, drawn core extracted), and the operating-point margins (signoff/margins.toml, on the schematic, whose DC operating point the extraction does not move). All are met.
 
-| row | unit | limit | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+| row | unit | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
-| vb_loop_phase_margin | deg | at least 55 | 91.1 | 92.2 | 90.9 | 91.0 | 93.0 |
-| follower_loop_phase_margin | deg | at least 55 | 67.8 | 77.6 | 59.1 | 59.0 | 77.7 |
-| flipped_loop_phase_margin | deg | at least 55 | 60.2 | 59.4 | 62.6 | 59.9 | 60.2 |
-| composite_headroom | mV | at least 100 | 415 | 593 | 212 | 135 | 672 |
-| copy_headroom | mV | at least 100 | 156 | 129 | 136 | 170 | 137 |
-| sink_headroom | mV | at least 100 | 225 | 208 | 234 | 178 | 269 |
-| buffer_headroom | mV | at least 100 | 149 | 147 | 157 | 113 | 210 |
-| vb_headroom (VDD - VB) | mV | at least 150 | 508 | 204 | 827 | 548 | 171 |
+| vb_loop_phase_margin | deg | at least 55 | 90.3 | 90.9 | 90.5 | 90.1 | 91.4 |
+| follower_loop_phase_margin | deg | at least 55 | 66.7 | 72.7 | 72.7 | 63.3 | 73.3 |
+| flipped_loop_phase_margin | deg | at least 55 | 60.6 | 60.8 | 63.7 | 61.4 | 61.6 |
+| supply_ripple_1mhz | dB | at most -60 | -95.8 | -86.4 | -85.8 | -89.1 | -86.6 |
+| supply_ripple_20mhz | dB | at most -40 | -63.1 | -60.9 | -59.7 | -55.3 | -59.8 |
+| cell_current_supply | % | at most 5 | 1.84 | 3.40 | 2.02 | 0.75 | 3.36 |
+| composite_headroom | mV | at least 100 | 403 | 569 | 436 | 125 | 642 |
+| copy_headroom | mV | at least 100 | 190 | 153 | 177 | 140 | 168 |
+| sink_headroom | mV | at least 100 | 215 | 193 | 247 | 162 | 254 |
+| buffer_headroom | mV | at least 100 | 202 | 184 | 226 | 151 | 245 |
+| vb_headroom (VDD - VB) | mV | at least 150 | 525 | 212 | 711 | 871 | 178 |
 
-The margins hold over the input's 50 mV peak. Every loop is opened at a port of its own and measured with Middlebrook's double injection.
+The ripple rows take the differential output per volt of ripple on VDD with IN at DC through its 1 kOhm source and REF driven. The cell_current_supply row sweeps VDD from 1.62 to 1.98 V at the corner's process and temperature. The margins hold over the input's 50 mV peak. Every loop is opened at a port of its own and measured with Middlebrook's double injection.
 
-The drawn core (signoff/core.toml, same run) passes DRC in Magic's full rules and the kit's KLayout deck with no violation, matches its schematic in LVS (40 devices, 12 ports), and extracts 5982 fF of wiring capacitance on 43111 um2. Its own row, the core's differential transconductance with bench-made bias lines, is 2.57, 2.62, 2.48, 2.25 and 2.65 mS at tt, ss_cold, ff_hot, fs_hot and sf_cold, against 2.0 to 2.95 mS. The layout is described in doc/notes/core-layout.md.
+The drawn core (signoff/core.toml, same run) passes DRC in Magic's full rules and the kit's KLayout deck with no violation, matches its schematic in LVS (43 devices, 13 ports), and extracts 6136 fF of wiring capacitance on 44407 um2. Its own row, the core's differential transconductance with bench-made bias lines, is 2.72, 2.82, 2.86, 2.56 and 2.84 mS at tt, ss_cold, ff_cold, fs_hot and sf_cold, against 2.0 to 2.95 mS. The layout is described in doc/notes/core-layout.md.
 
 ![sb_core layout](doc/sb_core.png)
 
-The three planted faults are caught in the same run: a start-up injector with its gate on VSS fails the startup row, load resistors drawn at twice their length raise the model's R_L and fail the gain row, and a flipped-follower gate strapped to NB in the layout script fails LVS. The crossings of process, temperature, supply and passives were run once outside CI (doc/notes/crossings.md). What is unmet or not built yet stands in signoff/pending, which CI prints.
+The three planted faults are caught in the same run: a start-up injector with its gate on VSS fails the startup row, load resistors drawn at twice their length raise the model's R_L and fail the gain row, and a flipped-follower gate strapped to NB in the layout script fails LVS. The forty crossings of process, temperature, supply and passives were run once outside CI, and every row holds at each (doc/notes/crossings.md). What is unmet or not built yet stands in signoff/pending, which CI prints: the THD stretch row, the gain and the supply ripple over mismatch (doc/notes/bias-mismatch.md), power-down and auto-reference, and a fault of signoff's labels.
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Each configuration in signoff/ now ends in SIGNOFF PASS. The rows left in signoff/pending are the project's own (the crossings, the THD stretch row and a fault of signoff's labels), which no configuration judges, and CI prints them.
+The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Each configuration in signoff/ now ends in SIGNOFF PASS. The rows left in signoff/pending are the project's own (the THD stretch row, the gain and the ripple over mismatch, the two modes not built, and a fault of signoff's labels), which no configuration judges, and CI prints them.
 
 | command | what it does |
 |---|---|
@@ -97,7 +100,7 @@ The project needs the `signoff` command of this machine, ngspice 45, Magic, netg
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/speedbalun.toml | models | every row of the specification and the loop margins, on the whole circuit with the drawn core extracted; the model against the transistors; the start-up and load-length faults |
+| signoff/speedbalun.toml | models | every row of the specification, the loop margins, the supply ripple and the cell current against the supply, on the whole circuit with the drawn core extracted; the model against the transistors; the start-up and load-length faults |
 | signoff/core.toml | analog | DRC, LVS and extraction of sb_core, its transconductance row, and the layout fault |
 | signoff/margins.toml | models | the operating-point margins, on the schematic |
 

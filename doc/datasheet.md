@@ -1,6 +1,6 @@
 # Speedbalun datasheet
 
-Speedbalun converts the single-ended IF output of a mixer into a balanced pair for a fully differential channel filter. It is DC coupled, has 6 dB of differential gain, keeps its outputs within 3 degrees of opposite phase up to 20 MHz, and adds about 10 nV/rtHz at its input. It is built from sky130 1.8 V devices, runs from one supply of 1.62 to 1.98 V between -20 and 85 C, and draws 2.8 mA.
+Speedbalun converts the single-ended IF output of a mixer into a balanced pair for a fully differential channel filter. It is DC coupled, has 6 dB of differential gain, keeps its outputs within 3 degrees of opposite phase up to 20 MHz, and adds about 10 nV/rtHz at its input. It is built from sky130 1.8 V devices, runs from one supply of 1.62 to 1.98 V between -20 and 85 C, and draws 2.7 mA.
 
 The input is level-shifted by an NMOS follower and drives a Park-Schaumann composite transconductor. A replica cell at REF carries the same DC current, and its copies are subtracted from the main cell's at each load node, so the composite's threshold sum and body effect cancel and the output offset is set by mismatch alone. res_high_po loads turn the currents into voltages about a common-mode node held at VCM by a feedback loop, and NMOS follower buffers drive the filter input. The block list, the level plan and the design record are in the README and in doc/notes.
 
@@ -32,37 +32,40 @@ The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20
 
 ## Figures
 
-Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The extracted and model rows were made by `make test` (`signoff run signoff/speedbalun.toml`, with signoff/core.toml and signoff/margins.toml) at commit b7c3007 on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending).
+Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/core.toml and signoff/margins.toml at commit d469d29 on 2026-12-25 (the design of commit 4cedc0e). signoff's own tables label the extracted rows "schematic" (see signoff/pending).
 
-| figure | unit | limit | source | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+| figure | unit | limit | source | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|---|
-| gain at 1 MHz | dB | 4.5 to 7.5 | extracted | 7.01 | 5.26 | 7.30 | 6.45 | 5.09 |
-| bandwidth (-3 dB) | MHz | at least 50 | extracted | 101 | 87.5 | 110 | 101 | 89.4 |
-| phase error at 20 MHz | deg | at most 3 | extracted | 1.26 | 1.87 | 0.89 | 1.07 | 1.89 |
-| input noise at 10 MHz | nV/rtHz | at most 15 | extracted | 9.32 | 9.91 | 9.87 | 10.5 | 10.1 |
+| gain at 1 MHz | dB | 4.5 to 7.5 | extracted | 6.08 | 5.18 | 5.90 | 6.86 | 5.00 |
+| bandwidth (-3 dB) | MHz | at least 50 | extracted | 101 | 93.9 | 88.5 | 101 | 94.9 |
+| phase error at 20 MHz | deg | at most 3 | extracted | 1.12 | 1.46 | 1.13 | 0.84 | 1.51 |
+| input noise at 10 MHz | nV/rtHz | at most 15 | extracted | 10.9 | 10.9 | 10.5 | 11.1 | 11.0 |
 | systematic output offset | mV | at most 3 | extracted | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| output offset sigma, 30 samples | mV | at most 4 | extracted | 2.73 | | | | |
-| supply current | mA | at most 3 | extracted | 2.78 | | | | |
-| common-mode loop phase margin | deg | at least 55 | extracted | 94.8 | 93.7 | 95.1 | 93.0 | 94.5 |
-| start-up after a 10 us ramp | us | at most 2 | extracted | 0 | 1.14 | 0 | 0 | 1.33 |
-| burst gain, 10 MHz OOK | dB | 4.5 to 7.5 | extracted | 6.99 | | | | |
-| tone gain, 20 MHz | dB | 4.5 to 7.5 | extracted | 6.99 | 5.30 | 7.24 | 6.37 | 5.13 |
-| imbalance at 20 MHz (stretch) | dB | at most 0.2 | extracted | 0.071 | 0.070 | 0.069 | 0.132 | 0.094 |
-| THD at 0.5 Vpp, 5 MHz (stretch, unmet) | dBc | at most -40 | extracted | -19.1 | -19.0 | -19.5 | -20.2 | -18.9 |
-| model input noise against the transistors' | % | at most 15 | model | 0.048 | 0.27 | 0.071 | 0.025 | 0.27 |
-| VB loop phase margin | deg | at least 55 | extracted | 91.1 | 92.2 | 90.9 | 91.0 | 93.0 |
-| output follower loop phase margin | deg | at least 55 | extracted | 67.8 | 77.6 | 59.1 | 59.0 | 77.7 |
-| flipped follower loop phase margin | deg | at least 55 | extracted | 60.2 | 59.4 | 62.6 | 59.9 | 60.2 |
-| composite headroom | mV | at least 100 | schematic | 415 | 593 | 212 | 135 | 672 |
-| copy headroom | mV | at least 100 | schematic | 156 | 129 | 136 | 170 | 137 |
-| sink headroom | mV | at least 100 | schematic | 225 | 208 | 234 | 178 | 269 |
-| buffer headroom | mV | at least 100 | schematic | 149 | 147 | 157 | 113 | 210 |
-| VB headroom (VDD - VB) | mV | at least 150 | schematic | 508 | 204 | 827 | 548 | 171 |
-| core transconductance, bench bias lines | mS | 2.0 to 2.95 | extracted core alone | 2.57 | 2.62 | 2.48 | 2.25 | 2.65 |
+| output offset sigma, 30 samples | mV | at most 4 | extracted | 3.51 | | | | |
+| supply current | mA | at most 3 | extracted | 2.66 | | | | |
+| common-mode loop phase margin | deg | at least 55 | extracted | 95.0 | 94.6 | 96.0 | 93.8 | 95.6 |
+| start-up after a 10 us ramp | us | at most 2 | extracted | 0 | 1.01 | 0 | 0 | 1.25 |
+| burst gain, 10 MHz OOK | dB | 4.5 to 7.5 | extracted | 6.07 | | | | |
+| tone gain, 20 MHz | dB | 4.5 to 7.5 | extracted | 6.05 | 5.13 | 5.77 | 6.78 | 4.94 |
+| imbalance at 20 MHz (stretch) | dB | at most 0.2 | extracted | 0.083 | 0.126 | 0.016 | 0.091 | 0.148 |
+| THD at 0.5 Vpp, 5 MHz (stretch, unmet) | dBc | at most -40 | extracted | -19.8 | -19.4 | -19.4 | -20.3 | -19.3 |
+| model input noise against the transistors' | % | at most 15 | model | 0.076 | 0.31 | 0.18 | 0.078 | 0.30 |
+| VB loop phase margin | deg | at least 55 | extracted | 90.3 | 90.9 | 90.5 | 90.1 | 91.4 |
+| output follower loop phase margin | deg | at least 55 | extracted | 66.7 | 72.7 | 72.7 | 63.3 | 73.3 |
+| flipped follower loop phase margin | deg | at least 55 | extracted | 60.6 | 60.8 | 63.7 | 61.4 | 61.6 |
+| supply ripple to the output, 1 MHz | dB | at most -60 | extracted | -95.8 | -86.4 | -85.8 | -89.1 | -86.6 |
+| supply ripple to the output, 20 MHz | dB | at most -40 | extracted | -63.1 | -60.9 | -59.7 | -55.3 | -59.8 |
+| cell current spread, 1.62 to 1.98 V | % | at most 5 | extracted | 1.84 | 3.40 | 2.02 | 0.75 | 3.36 |
+| composite headroom | mV | at least 100 | schematic | 403 | 569 | 436 | 125 | 642 |
+| copy headroom | mV | at least 100 | schematic | 190 | 153 | 177 | 140 | 168 |
+| sink headroom | mV | at least 100 | schematic | 215 | 193 | 247 | 162 | 254 |
+| buffer headroom | mV | at least 100 | schematic | 202 | 184 | 226 | 151 | 245 |
+| VB headroom (VDD - VB) | mV | at least 150 | schematic | 525 | 212 | 711 | 871 | 178 |
+| core transconductance, bench bias lines | mS | 2.0 to 2.95 | extracted core alone | 2.72 | 2.82 | 2.86 | 2.56 | 2.84 |
 
-The systematic offset is below 0.1 nV at every corner, since a capacitance-only extraction leaves the two cells' operating points equal. The offset sigma was 2.68 mV on the schematic alone over the same 30 samples, and 2.98 and 3.36 mV over two draws of 200 samples with the core extracted (doc/notes/offset-sigma.md). The margins hold over the input's 50 mV peak. The supply current is taken at tt, as the specification sets it.
+The systematic offset is below 0.4 uV at every corner, since a capacitance-only extraction leaves the two cells' operating points equal. Draws of 200 samples on an earlier design are in doc/notes/offset-sigma.md. The margins hold over the input's 50 mV peak. The supply current is taken at tt, as the specification sets it.
 
-The drawn core passes DRC in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS (40 devices, 12 ports) and extracts 5982 fF of wiring on 43,111 um2.
+The drawn core passes DRC in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS (43 devices, 13 ports) and extracts 6136 fF of wiring on 44,407 um2.
 
 ![sb_core layout](sb_core.png)
 
@@ -99,29 +102,29 @@ model/speedbalun.py describes the converter by its equations, and model/blocks.p
 
 The differential gain is 2 A_in gm R_L A_buf, where gm is each path's current per volt at the composite's gate, R_L the load with the core's output admittance across it, and A_buf the buffer gain. Each path is fitted by a gain, a pole pair and a delay between 5 and 300 MHz, the buffers between 100 kHz and 100 MHz, and the load by a resistor and a capacitor. The phase error and the imbalance are the angle and the ratio of the two paths. The input noise is the root sum of four terms: the core's and the bias's input noise, the loads' noise current over the differential transconductance, and the two buffers' input noise over the gain to LP and LN. The output offset sigma adds, in power, the kit's threshold mismatch of each gate group (its coefficient over the root of the gate area) and the head and body mismatch of each resistor, each times the output change that a millivolt on it gives.
 
-| figure | unit | source | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+| figure | unit | source | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
-| gain at 1 MHz | dB | model | 6.96 | 5.23 | 7.23 | 6.37 | 5.05 |
-| gain at 1 MHz | dB | extracted | 7.01 | 5.26 | 7.30 | 6.45 | 5.09 |
-| bandwidth | MHz | model | 97.7 | 87.1 | 106 | 98.1 | 89.7 |
-| bandwidth | MHz | extracted | 101 | 87.5 | 110 | 101 | 89.4 |
-| phase error at 20 MHz | deg | model | 1.60 | 2.00 | 1.34 | 1.45 | 2.06 |
-| phase error at 20 MHz | deg | extracted | 1.25 | 1.86 | 0.88 | 1.06 | 1.89 |
-| imbalance at 20 MHz | dB | model | 0.18 | 0.18 | 0.19 | 0.25 | 0.20 |
-| input noise at 10 MHz | nV/rtHz | model | 9.31 | 9.88 | 9.87 | 10.5 | 10.1 |
-| input noise at 10 MHz | nV/rtHz | extracted | 9.32 | 9.91 | 9.87 | 10.5 | 10.1 |
-| output offset sigma | mV | model | 3.24 | 2.73 | 3.53 | 3.33 | 2.69 |
-| A_in | | model | 0.985 | 0.984 | 0.986 | 0.985 | 0.984 |
-| gm | mS | model | 1.48 | 1.11 | 1.73 | 1.60 | 1.08 |
-| R_L with the core's output | Ohm | model | 813 | 904 | 717 | 708 | 907 |
-| A_buf | | model | 0.937 | 0.926 | 0.938 | 0.935 | 0.925 |
-| core input noise | nV/rtHz | model | 8.42 | 8.77 | 8.88 | 9.40 | 8.91 |
-| bias input noise | nV/rtHz | model | 0.34 | 0.31 | 0.37 | 0.35 | 0.32 |
-| load noise at the input | nV/rtHz | model | 2.13 | 2.49 | 2.12 | 2.31 | 2.54 |
-| buffer noise at the input | nV/rtHz | model | 3.33 | 3.80 | 3.74 | 3.97 | 3.99 |
-| burst SNR, 100 uV peak, 4 MHz | dB | model | 11.2 | 10.7 | 10.7 | 10.2 | 10.5 |
+| gain at 1 MHz | dB | model | 5.93 | 5.03 | 5.73 | 6.68 | 4.85 |
+| gain at 1 MHz | dB | extracted | 6.08 | 5.18 | 5.90 | 6.86 | 5.00 |
+| bandwidth | MHz | model | 96.9 | 87.8 | 84.6 | 97.8 | 91.1 |
+| bandwidth | MHz | extracted | 101 | 93.9 | 88.5 | 101 | 94.9 |
+| phase error at 20 MHz | deg | model | 1.82 | 2.02 | 1.82 | 1.45 | 1.99 |
+| phase error at 20 MHz | deg | extracted | 1.11 | 1.46 | 1.12 | 0.83 | 1.50 |
+| imbalance at 20 MHz | dB | model | 0.17 | 0.19 | 0.085 | 0.18 | 0.21 |
+| input noise at 10 MHz | nV/rtHz | model | 10.9 | 10.8 | 10.5 | 11.1 | 11.0 |
+| input noise at 10 MHz | nV/rtHz | extracted | 10.9 | 10.9 | 10.5 | 11.1 | 11.0 |
+| output offset sigma | mV | model | 3.01 | 2.74 | 2.94 | 3.48 | 2.69 |
+| A_in | | model | 0.983 | 0.982 | 0.983 | 0.984 | 0.982 |
+| gm | mS | model | 1.35 | 1.11 | 1.18 | 1.66 | 1.09 |
+| R_L with the core's output | Ohm | model | 813 | 903 | 917 | 715 | 906 |
+| A_buf | | model | 0.920 | 0.903 | 0.909 | 0.926 | 0.903 |
+| core input noise | nV/rtHz | model | 9.84 | 9.65 | 9.45 | 10.1 | 9.78 |
+| bias input noise | nV/rtHz | model | 0.017 | 0.040 | 0.041 | 0.059 | 0.042 |
+| load noise at the input | nV/rtHz | model | 2.35 | 2.48 | 2.34 | 2.23 | 2.54 |
+| buffer noise at the input | nV/rtHz | model | 3.94 | 4.22 | 3.84 | 3.88 | 4.36 |
+| burst SNR, 100 uV peak, 4 MHz | dB | model | 9.89 | 9.92 | 10.2 | 9.72 | 9.77 |
 
-The model's input noise lies within 0.3 % of the transistors' at every corner, against the 15 % of its row. Its gain lies 0.03 to 0.08 dB low. Its phase error lies 0.14 to 0.46 degrees above the transistors', because it takes each path with its outputs held and leaves out couplings between the blocks that the separate benches do not hold. A run of the whole circuit at tt outside CI gave 1.80 degrees between LP and LN and 1.25 degrees at the outputs (doc/notes/model-path-fit.md). Its imbalance (0.18 to 0.25 dB) is that of the two paths alone, and the transistors' outputs balance to within 0.07 to 0.13 dB, so the model overstates it. The offset sigma is the root sum of the groups. At tt the composite PMOS of each cell gives 1.20 mV, the bottom device 0.70 mV, the PMOS mirror output devices 0.65 mV and the flipped followers 0.65 mV. The model's 3.24 mV at tt compares with 2.73 mV from the 30-sample mismatch run and 2.98 and 3.36 mV from two 200-sample draws.
+The model's input noise lies within 0.32 % of the transistors' at every corner, against the 15 % of its row. Its gain lies 0.15 to 0.18 dB low. Its phase error lies 0.5 to 0.7 degrees above the transistors', because it takes each path with its outputs held and leaves out couplings between the blocks that the separate benches do not hold. A run of the whole circuit at tt outside CI gave 1.80 degrees between LP and LN and 1.25 degrees at the outputs (doc/notes/model-path-fit.md). Its imbalance (0.085 to 0.21 dB) is that of the two paths alone, and the transistors' outputs balance to within 0.016 to 0.148 dB. The offset sigma is the root sum of the groups. At tt the composite PMOS of each cell gives 1.20 mV, the bottom device 0.70 mV, the PMOS mirror output devices 0.65 mV and the flipped followers 0.65 mV. The model's 3.01 mV at tt compares with 3.51 mV from the 30-sample mismatch run of the same design; the group shares above were taken on an earlier design.
 
 The burst SNR passes a 2.048 ms wake-up burst (a 512-bit preamble and a 3584-bit address from a fixed seed, 2 Mb/s on a 10 MHz IF) through the model's gain, with input noise drawn from a seeded generator at the model's density, and takes the on-bit signal power over the noise power in a 4 MHz band about the IF. Its record against input level at every corner is in doc/records.md.
 

@@ -54,3 +54,5 @@ The gain still rises by 0.4 to 0.8 dB from 1.62 to 1.98 V at equal process, temp
 The first runs of the crossings, on earlier designs, found the fs 85 C 1.62 V failure that the locked fs_hot corner then held, and later the gain above 7.5 dB at eleven crossings at 1.98 V (8.30 dB at ff, -20 C, high passives) with the buffer's midpoint at 68 to 96 mV at five crossings. Both are mended: the first by the bias against the supply (doc/notes/bias-supply.md), the second by the resized midpoint (doc/notes/buffer-midpoint.md).
 
 The buffer's block bench, with bench-made bias lines, measures its sink margin with the load node 150 mV below its level, three times the row's 50 mV input peak. There it keeps 70 to 81 mV at fs and ss, -20 C, and 105 mV or more elsewhere. The load's block bench held its common mode within 2 mV of VCM at every crossing.
+
+The core's own bench (signoff/core.toml, the drawn core alone with bench-made bias lines) was run at the same crossings: 2.01 to 3.37 mS, above the row's 2.95 mS at 12 crossings, all at -20 C with low passives or at 1.98 V (3.37 mS at sf, -20 C, 1.98 V, low passives). The row's window was set 10 % outside the first drawn core's spread at the locked corners, to catch a lost unit or strap, and the bench's bias lines are fixed rather than the chip's PTAT bias. The whole circuit's gain holds at every crossing. The miss stands in signoff/pending.
