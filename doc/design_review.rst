@@ -73,7 +73,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - flipped_loop_phase_margin row, 59 to 63 degrees.
    * - The composite is exponential near weak inversion, so the gain at IN = REF +- 50 mV moves from 9.7 to 3.8 dB and the THD at 0.5 Vpp is near -19 dBc.
      - Degrades a stretch row
-     - None in this cut. The datasheet states the window of IN - REF over which the gain row holds (-3.6 to +8.2 mV over all five corners), and a linear mode is later work.
+     - None in this cut. The datasheet states the window of IN - REF over which the gain row holds (-12.2 to +7.1 mV over all five corners with the bias held against the supply), and a linear mode is later work.
      - thd stretch row (listed in signoff/pending); window bench, run by `make curves` and tabulated in the datasheet's Input window section.
 
 Review of the changed buffer

@@ -26,7 +26,7 @@ The input is level-shifted by an NMOS follower and drives a Park-Schaumann compo
 | VCM | | 0.8 | | V |
 | source resistance at IN | | 1 | | kOhm |
 | load on each output | | 0.5 pF and 20 kOhm to VSS | | |
-| IN - REF for the gain row at every corner (input window) | -3.6 | 0 | 8.2 | mV |
+| IN - REF for the gain row at every corner (input window) | -12.2 | 0 | 7.1 | mV |
 
 The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high passives), ff_cold (1.98 V, -20 C, high passives), fs_hot (1.98 V, 85 C, low passives) and sf_cold (1.62 V, -20 C, high passives). Every figure was also run at forty crossings of process, temperature, supply and passives outside CI (doc/notes/crossings.md).
 
@@ -77,17 +77,17 @@ Supply ripple reaches the differential output at -83.7 dB or less at 1 MHz and -
 
 ## Input window
 
-The gain rows are taken with IN at REF. The composite runs near weak inversion, so its transconductance follows the exponential of the input and the small-signal gain moves by about 0.06 dB a millivolt of DC offset between IN and REF. The table gives the range of IN - REF over which the gain at 1 MHz stays within the specification's 4.5 to 7.5 dB, from the window bench (benches/window.sp, 15 mV steps, interpolated) run by `make curves` at commit b7c3007 on 2026-12-25 with the core extracted.
+The gain rows are taken with IN at REF. The composite runs near weak inversion, so its transconductance follows the exponential of the input and the small-signal gain moves by about 0.06 dB a millivolt of DC offset between IN and REF. The table gives the range of IN - REF over which the gain at 1 MHz stays within the specification's 4.5 to 7.5 dB, from the window bench (benches/window.sp, 15 mV steps, interpolated) run by `make curves` at commit c311f19 on 2026-12-25 (the design of commit 4cedc0e) with the core extracted.
 
 | corner | low end (mV) | high end (mV) | gain at IN = REF (dB) |
 |---|---|---|---|
-| tt | -8.0 | 39.9 | 7.01 |
-| ss_cold | -31.5 | 10.7 | 5.26 |
-| ff_hot | -3.6 | 50.6 | 7.30 |
-| fs_hot | -20.4 | 36.4 | 6.45 |
-| sf_cold | -33.5 | 8.2 | 5.09 |
+| tt | -23.0 | 25.4 | 6.08 |
+| ss_cold | -32.9 | 9.6 | 5.18 |
+| ff_cold | -23.1 | 20.3 | 5.90 |
+| fs_hot | -12.2 | 44.1 | 6.86 |
+| sf_cold | -35.2 | 7.1 | 5.00 |
 
-Over all five corners the gain row holds for IN - REF between -3.6 and +8.2 mV only, so REF must carry the mixer's DC level to within a few millivolts. Below about -120 to -150 mV, by corner, the main cell starves and the gain collapses. The same exponential sets the THD of the Curves section.
+Over all five corners the gain row holds for IN - REF between -12.2 and +7.1 mV only, so REF must carry the mixer's DC level to within a few millivolts. Below about -120 to -150 mV, by corner, the main cell starves and the gain collapses. The same exponential sets the THD of the Curves section.
 
 ## Model
 
@@ -130,7 +130,7 @@ The burst SNR passes a 2.048 ms wake-up burst (a 512-bit preamble and a 3584-bit
 
 ## Curves
 
-The curves are drawn by doc/plots.py from the run folders of `make curves` at commit b7c3007 on 2026-12-25, with the core extracted. doc/curves/README.md lists their benches and options.
+The curves are drawn by doc/plots.py from the run folders of `make curves` at commit c311f19 on 2026-12-25 (the design of commit 4cedc0e), with the core extracted. doc/curves/README.md lists their benches and options.
 
 Gain and phase error against frequency, at the five corners, with the limits of the gain and phase error rows.
 

@@ -26,25 +26,25 @@ The THD sweep, benches/thd_sweep.sp, repeats the thd bench from power-up at 25, 
 
 ## Run
 
-The plots in doc/plots/ were made by `make curves` at commit b7c3007 on 2026-12-25: `make records` at all five corners, ac, noise, startup and window at all five corners, 30 mismatch samples at tt for offset, and the THD sweep at tt. Every plot was drawn and the target exited 0. Every row's figure in that run equals the datasheet's table of figures, and the offset sigma of the 30 samples is 2.73 mV.
+The plots in doc/plots/ were made by `make curves` at commit c311f19 on 2026-12-25 (the design of commit 4cedc0e): `make records` at all five corners, ac, noise, startup and window at all five corners, 30 mismatch samples at tt for offset, and the THD sweep at tt. Every plot was drawn and the target exited 0. Every row's figure in that run equals the datasheet's table of figures, and the offset sigma of the 30 samples is 3.51 mV.
 
-The window of the same run is narrow, because the gain moves by about 0.06 dB a millivolt of IN - REF. Below -120 to -150 mV, by corner, the gain collapses.
+The window of the same run is narrow, because the gain moves by about 0.06 dB a millivolt of IN - REF.
 
 | corner | window_low_mv | window_high_mv | gain at IN = REF (dB) |
 |---|---|---|---|
-| tt | -7.98 | 39.9 | 7.01 |
-| ss_cold | -31.5 | 10.7 | 5.26 |
-| ff_hot | -3.62 | 50.6 | 7.30 |
-| fs_hot | -20.4 | 36.4 | 6.45 |
-| sf_cold | -33.5 | 8.21 | 5.09 |
+| tt | -23.0 | 25.4 | 6.08 |
+| ss_cold | -32.9 | 9.64 | 5.18 |
+| ff_cold | -23.1 | 20.3 | 5.90 |
+| fs_hot | -12.2 | 44.1 | 6.86 |
+| sf_cold | -35.2 | 7.05 | 5.00 |
 
 The THD sweep of the same run at tt gives the following. At 125 mV it equals the thd row.
 
 | input (mV peak) | fund_vpp (V) | thd_dbc (dBc) |
 |---|---|---|
-| 25 | 0.112 | -33.1 |
-| 50 | 0.224 | -27.1 |
-| 75 | 0.337 | -23.6 |
-| 100 | 0.450 | -21.1 |
-| 125 | 0.564 | -19.1 |
-| 150 | 0.680 | -17.4 |
+| 25 | 0.101 | -33.7 |
+| 50 | 0.202 | -27.7 |
+| 75 | 0.303 | -24.2 |
+| 100 | 0.404 | -21.7 |
+| 125 | 0.506 | -19.8 |
+| 150 | 0.609 | -18.2 |
