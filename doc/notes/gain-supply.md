@@ -6,4 +6,4 @@ The gain follows the main cell's current, which rises by 18 % from 1.62 to 1.98 
 
 One mend was tried on a scratch copy and not taken. Cascoding XM2 from NC brought the multiplier to 9 %, and a PMOS cascode on XP1 from a dense diode to 2.6 %. The cell current still rose by 11 %, because the bias lines are copied from PB into NMOS diodes (XP3 into NB, XP4 into NC) by 1 um PMOS devices whose drains move with VDD as well. The cascodes also delayed the start-up at sf_cold to 6.4 us, since NC is zero until the bias runs. A second form with stacked diodes and a separate PB diode kept the start-up but left the same 12 % in the cell current.
 
-A mend has to hold every copy of the bias at a fixed drain voltage, or take the copies from long devices, and it changes the densities of every bias line. It is left for a later cut, and the crossings stay listed in signoff/pending.
+A mend has to hold every copy of the bias at a fixed drain voltage, or take the copies from long devices, and it changes the densities of every bias line. That mend was made later with a start-up that reaches the cascode lines; doc/notes/bias-supply.md records it and its faults.
