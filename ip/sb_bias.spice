@@ -7,6 +7,7 @@ XM2 M2D G R VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164
 * as wide as the loads, so the bias current follows their corner
 XRM R VSS VSS sky130_fd_pr__res_high_po w=2.85 l=44
 * cascode at NM, so XM2's drain stays put whatever the supply
+* four times the NM diode's width, so it conducts while the start-up holds NM low
 XM2C PB NM M2D VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 * 10/1 at 10 uA sets the pb density of 1 uA/um
 * every pmos copy of pb is cascoded at PC, so each sits at the reference's drain voltage whatever the supply
@@ -20,7 +21,7 @@ XP2C PB PC P2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=2
 XRPC VDD PCR VSS sky130_fd_pr__res_high_po w=0.35 l=88
 XPC PC PC PCR VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNPC PC G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* nmos cascode line for XM2, a diode at XM2C's density over a drop of about 0.3 V
+* nmos cascode line for XM2, a diode over a drop of about 0.3 V
 XPN PN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPNC NM PC PN VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNM NM NM NMR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -47,6 +48,7 @@ XN3 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10
 
 * po reference for the buffer sources, a twelfth of their current and twelve times their degeneration
 XNPO NPO NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascoded at nc, since PO follows VDD
 XNPOC PO NC NPO VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPO PO PO SPO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRPO VDD SPO VSS sky130_fd_pr__res_high_po w=2.85 l=167
@@ -87,7 +89,7 @@ XP8 VB PV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=375 l=3 nf=15 ad=108.75 as=108.7
 XRVB VB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=294
 * Q held at VB by a follower from VB and a diode at its density back up; both share QS, so their body effect cancels
 * XP7's current short of 10 uA flows in the follower and pulls PV down, which closes XP7's loop
-* lvt and short for the drain room above QS at fs_hot, where VB is lowest; XQF still keeps 0.12 V at sf_cold
+* lvt and short for the drain room above QS at fs_hot, where VB is lowest; XQF still keeps 0.11 V at sf_cold
 XQF PV VB QS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XQD Q Q QS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * 12.5 uA from nb, a twin of the nb diode: 10 uA for XP7 and 2.5 uA for the follower
@@ -106,7 +108,7 @@ XKU2 K1 VSS KB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=
 XKD KB VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKP PV KB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* filtered supply for the follower drain shields, about 200 kohm and 7 pf, a corner near 110 khz
+* filtered supply for the follower drain shields, about 220 kohm and 7 pf, a corner near 100 khz
 * it carries only gate leakage, so VDDF sits at VDD in dc
 XRVF VDD VDDF VSS sky130_fd_pr__res_high_po w=0.35 l=220
 XCVF VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60

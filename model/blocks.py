@@ -106,19 +106,20 @@ def sensitivity(sources, expression):
         '  set sensitivity_base = "$&sensitivity_base"',
     ]
     for index, source in enumerate(sources):
-        if source.kind == "res" and source.model == "res_xhigh_po":
+        if source.kind != "res":
+            continue
+        if source.model == "res_xhigh_po":
             # the kit draws this one with a head at each end and a voltage-dependent body, which has no resistance to read
             lines.append(f"  let head = @r.{source.resistor}.rend1[resistance] + @r.{source.resistor}.rend2[resistance]")
             lines.append(f"  let current = @r.{source.resistor}.rend1[i]")
             lines.append(f"  let body = (v({source.resistor}.t1) - v({source.resistor}.t2))/current")
-        elif source.kind == "res":
+        else:
             lines.append(f"  let head = @r.{source.resistor}.rhead[resistance]")
             lines.append(f"  let body = @r.{source.resistor}.rbody[resistance]")
             lines.append(f"  let current = @r.{source.resistor}.rbody[i]")
-        if source.kind == "res":
-            lines.append(f'  echo "head_{index} = $&head"')
-            lines.append(f'  echo "body_{index} = $&body"')
-            lines.append(f'  echo "current_{index} = $&current"')
+        lines.append(f'  echo "head_{index} = $&head"')
+        lines.append(f'  echo "body_{index} = $&body"')
+        lines.append(f'  echo "current_{index} = $&current"')
     for index, source in enumerate(sources):
         lines.append(f"  alter @{source.path}[dc] = {STEP}")
         lines.append("  op")
