@@ -26,3 +26,9 @@ Before the cascodes, the 1 um PMOS copies ran about 5 % above the reference by c
 ## What is not cascoded
 
 The cells' XMI (2 um long) and the replica's XRI serve the flipped followers. XRI is cascoded, because RG sits far below the cells' G. The buffers' PO copies XMC and the load's VCMX source XMB are 1 um PMOS devices whose drains sit at levels held against VSS, so their current moves with VDD. They set neither the cell current nor its gm; the crossings hold the gain row with them as they are (doc/notes/crossings.md).
+
+## Operating points and start-up as built
+
+Operating points of the schematic (`signoff sim --schematic`, a scratch deck outside the project, on the design of commit 4cedc0e) give the drain room above BSIM's saturation voltage of the new devices. The cascoded PMOS copies sit closest: at ss_cold XP4 keeps 12 mV, XP3 27 mV and XP1 29 mV, at sf_cold 34 to 52 mV. All copies and the reference XP2 sit at the same drain voltage, so the ratios hold, and the rows are met; a larger PC drop would give them room without changing the ratios, and was not taken. XQF keeps 0.11 V of drain (56 mV above saturation) at sf_cold, XN8 82 mV at fs_hot, XP8 119 mV at sf_cold.
+
+The start-up waveform of `make curves` shows the multiplier starting 0.2 to 0.3 us after the supply ramp at ss_cold and sf_cold. The cell current spikes to about 260 uA for a few nanoseconds, and the output common mode overshoots to about 1.2 V and settles near 12 us, 2 us after the ramp. The start-up row judges the bias and the cell current only (1.01 and 1.25 us there).
