@@ -11,7 +11,7 @@ op
 
 * alive check at the corner's own supply
 let bias_ua = 1e6*abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-let cell_ua = 200*v(xdut.xcore.xmain_sb)/v(nrefb)
+let cell_ua = 200*v(xdut.xcore.main_sb)/v(nrefb)
 let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
 echo "bias_ua = $&bias_ua"
 echo "cell_ua = $&cell_ua"
@@ -19,9 +19,9 @@ echo "cm_error_mv = $&cm_error_mv"
 let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 130) & (cell_ua lt 460) & (abs(cm_error_mv) lt 50)
 
 if alive
-  save v(xdut.xcore.xmain_sb) v(nrefb) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+  save v(xdut.xcore.main_sb) v(nrefb) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
   dc VDD 1.62 1.98 0.02
-  let cell = 200*v(xdut.xcore.xmain_sb)/v(nrefb)
+  let cell = 200*v(xdut.xcore.main_sb)/v(nrefb)
   let bias = 1e6*abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
   * spread over the sweep, as a share of its lowest value
   let cell_change_pct = 100*(vecmax(cell) - vecmin(cell))/vecmin(cell)

@@ -9,12 +9,12 @@ XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
 
 .control
 set num_threads=1
-save v(in) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.xcore.xmain_sb) v(nrefb)
+save v(in) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.xcore.main_sb) v(nrefb)
 tran 0.5n 10u 0 0.5n
 
 * alive check over the burst
 let bias = abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-let cell = 200e-6*v(xdut.xcore.xmain_sb)/v(nrefb)
+let cell = 200e-6*v(xdut.xcore.main_sb)/v(nrefb)
 let common = (v(outp) + v(outn))/2 - v(vcm)
 meas tran bias_end avg bias from=5u to=10u
 meas tran cell_end avg cell from=5u to=10u

@@ -9,7 +9,7 @@ XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(vcm) v(xdut.vb)
-+ v(xdut.xcore.xmain.inl) v(xdut.xcore.xmain.s) v(xdut.xcore.xmain.b) v(xdut.xcore.xreplica.s) v(xdut.xcore.xreplica.b)
++ v(xdut.xcore.main_inl) v(xdut.xcore.xmain.s) v(xdut.xcore.xmain.b) v(xdut.xcore.xreplica.s) v(xdut.xcore.xreplica.b)
 + v(xdut.lp) v(xdut.ln) v(xdut.xcore.mlp) v(xdut.xcore.rln) v(xdut.xcore.slp) v(xdut.xcore.sln) v(xdut.xcore.smc) v(xdut.xcore.src)
 + v(xdut.xbufp.mid) v(xdut.xbufn.mid)
 + @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xmain.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -49,7 +49,7 @@ if alive
   let copy[5] = vecmin(v(xdut.xcore.src) - v(xdut.lp) - @m.xdut.xcore.xqrc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let copy_mv = 1e3*vecmin(copy)
   * main follower sink at the input trough
-  let sink_mv = 1e3*vecmin(v(xdut.xcore.xmain.inl) - @m.xdut.xcore.xmain.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let sink_mv = 1e3*vecmin(v(xdut.xcore.main_inl) - @m.xdut.xcore.xmain.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   * buffer midpoint sinks
   let buffer = vector(2)
   let buffer[0] = vecmin(v(xdut.xbufp.mid) - @m.xdut.xbufp.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])

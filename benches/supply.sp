@@ -7,12 +7,12 @@ XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
 
 .control
 set num_threads=1
-save i(vdd) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.xcore.xmain_sb) v(nrefb)
+save i(vdd) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.xcore.main_sb) v(nrefb)
 tran 10n 12u
 
 * alive check over the settled last microsecond
 let bias = abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-let cell = 200e-6*v(xdut.xcore.xmain_sb)/v(nrefb)
+let cell = 200e-6*v(xdut.xcore.main_sb)/v(nrefb)
 let common = (v(outp) + v(outn))/2 - v(vcm)
 meas tran bias_end avg bias from=11u to=12u
 meas tran cell_end avg cell from=11u to=12u

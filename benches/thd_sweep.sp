@@ -12,12 +12,12 @@ set num_threads=1
 foreach level 25 50 75 100 125 150
   alterparam amplitude_mv = $level
   reset
-  save v(in) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.xcore.xmain_sb) v(nrefb)
+  save v(in) v(outp) v(outn) v(vcm) @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.xcore.main_sb) v(nrefb)
   tran 0.5n 7u 0 0.5n
 
   * alive check over the analysed window
   let bias = abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-  let cell = 200e-6*v(xdut.xcore.xmain_sb)/v(nrefb)
+  let cell = 200e-6*v(xdut.xcore.main_sb)/v(nrefb)
   let common = (v(outp) + v(outn))/2 - v(vcm)
   meas tran bias_end_{$level}mv avg bias from=6u to=7u
   meas tran cell_end_{$level}mv avg cell from=6u to=7u

@@ -1,4 +1,5 @@
-.subckt sb_gm VDD VSS IN VB NB NC PB G H VDDF
+.subckt sb_gm VDD VSS IN VB NB NC PB G H VDDF SB INL
+* SB and INL are brought out so that sb_core names them as its layout labels them, for the benches
 
 * input follower, body at source in its own p-well
 * wide for a low vgs, which lifts S at fs_hot

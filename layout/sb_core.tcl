@@ -26,14 +26,14 @@ set devices {}
 proc add {name size nets} { dict set ::devices $name [list $size $nets] }
 # the main cell's flipped follower drains into HM, joined to GM at the level above
 foreach {cell in g h} {main IN GM HM replica REFS g_replica g_replica} {
-    add follower_$cell follower [list d_$cell $in inl_$cell inl_$cell]
+    add follower_$cell follower [list d_$cell $in ${cell}_inl ${cell}_inl]
     add shield_$cell shield [list VDD VDDF d_$cell VSS]
-    add sink_$cell sink [list inl_$cell NB VSS VSS]
+    add sink_$cell sink [list ${cell}_inl NB VSS VSS]
     add compn_$cell compn [list VDD VB s_$cell s_$cell]
-    add compp_$cell compp [list b_$cell inl_$cell s_$cell VDD]
-    add bottom_$cell bottom [list b_$cell $g sb_$cell VSS]
-    add bottomres_${cell}_a bottomres [list sb_$cell VSS]
-    add bottomres_${cell}_b bottomres [list sb_$cell VSS]
+    add compp_$cell compp [list b_$cell ${cell}_inl s_$cell VDD]
+    add bottom_$cell bottom [list b_$cell $g ${cell}_sb VSS]
+    add bottomres_${cell}_a bottomres [list ${cell}_sb VSS]
+    add bottomres_${cell}_b bottomres [list ${cell}_sb VSS]
     add flipped_$cell flipped [list $h NC b_$cell VSS]
     add source_$cell source [list $g PB VDD VDD]
     add compensation_$cell compensation [list $g VSS]
@@ -78,6 +78,8 @@ set stacks {
     }
 }
 set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM VDDF}
+# inner nets labelled, not made ports, under the names they have in the schematic, so that a bench probes them in both views
+set probes {main_sb main_inl replica_sb replica_inl}
 
 # geometry in um
 set track 0.6
@@ -487,6 +489,12 @@ foreach net $ports {
     box values [g [expr {$x - $trunk_width / 2}]]um [g [expr {$low - 0.5}]]um [g [expr {$x + $trunk_width / 2}]]um [g [expr {$low + 0.3}]]um
     label $net c metal3
     port make [expr {[lsearch $ports $net] + 1}]
+}
+foreach net $probes {
+    set x [dict get $lane_of $net]
+    set low [lindex [lsearch -inline -index 0 $trunks $net] 1]
+    box values [g [expr {$x - $trunk_width / 2}]]um [g [expr {$low - 0.5}]]um [g [expr {$x + $trunk_width / 2}]]um [g [expr {$low + 0.3}]]um
+    label $net c metal3
 }
 save sb_core
 gds write sb_core.gds

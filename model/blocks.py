@@ -182,7 +182,6 @@ class Bench:
         self.header = Path(header).read_text()
         self.cells = Path(cells).read_text()
         self.top = Path(top).read_text()
-        self.names = netlist.probe_names(self.cells)
         self.constants = mismatch_constants(self.header)
         shutil.copyfile(header, self.folder / "header.spice")
         (self.folder / "cells.spice").write_text(self.cells)
@@ -207,7 +206,7 @@ class Bench:
     def core(self, level):
         cells, sources = netlist.with_sources(self.cells, {"sb_core": "xcore", "sb_bias": "xbias"})
         (self.folder / "core_cells.spice").write_text(cells)
-        text = self.deck("core", {"LEVEL": f"{level:.6g}", "SENSITIVITY": sensitivity(sources, "i(vlp) - i(vln)"), **self.names})
+        text = self.deck("core", {"LEVEL": f"{level:.6g}", "SENSITIVITY": sensitivity(sources, "i(vlp) - i(vln)")})
         values = run(self.folder, "core", text.replace("cells.spice", "core_cells.spice"))
         inoise, onoise, lp_dc, ln_dc = need(values, ["core_inoise", "core_onoise", "lp_dc_ua", "ln_dc_ua"], "the core bench")
         paths = table(self.folder / "core_paths.txt", ["lp", "ln", "inl", "in"])
@@ -238,7 +237,7 @@ class Bench:
         }
 
     def circuit(self):
-        values = run(self.folder, "circuit", self.deck("circuit", self.names))
+        values = run(self.folder, "circuit", self.deck("circuit", {}))
         (inoise,) = need(values, ["circuit_inoise"], "the whole-circuit bench")
         paths = table(self.folder / "circuit_paths.txt", ["outp", "outn", "ins"])
         return {"inoise": inoise, "paths": paths}

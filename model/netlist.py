@@ -176,15 +176,3 @@ def top_cell(text, name="speedbalun"):
         raise BlockError(f"no subcircuit {name} in the top-level netlist")
     return "\n".join(out) + "\n"
 
-
-def probe_names(text):
-    """inner nets of the main cell, which extraction and the schematic name differently"""
-    core = read(text).get("sb_core")
-    if core is None:
-        raise BlockError("the netlist has no cell sb_core")
-    body = " ".join(core.lines).lower()
-    if re.search(r"\bxmain_sb\b", body):
-        return {"SB": "xmain_sb", "INL": "xmain_inl"}
-    if re.search(r"^xmain\b", body) or " sb_gm" in body:
-        return {"SB": "xmain.sb", "INL": "xmain.inl"}
-    raise BlockError("cannot find the main cell's nets sb and inl in sb_core")

@@ -26,7 +26,7 @@ op
 
 * alive check
 let bias_ua = 1e6*abs(@m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-let cell_ua = 200*v(xdut.xcore.@SB@)/v(nrefb)
+let cell_ua = 200*v(xdut.xcore.main_sb)/v(nrefb)
 let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
 echo "bias_ua = $&bias_ua"
 echo "cell_ua = $&cell_ua"

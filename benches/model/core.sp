@@ -35,7 +35,7 @@ op
 
 * alive check
 let bias_ua = 1e6*abs(@m.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-let cell_ua = 200*v(xcore.@SB@)/v(nrefb)
+let cell_ua = 200*v(xcore.main_sb)/v(nrefb)
 echo "bias_ua = $&bias_ua"
 echo "cell_ua = $&cell_ua"
 let alive = (bias_ua gt 5) & (bias_ua lt 20) & (cell_ua gt 130) & (cell_ua lt 460)
@@ -47,7 +47,7 @@ if alive
 
   * both paths from the input
   ac dec 20 100k 1g
-  wrdata core_paths.txt i(vlp) i(vln) v(xcore.@INL@) v(in)
+  wrdata core_paths.txt i(vlp) i(vln) v(xcore.main_inl) v(in)
 
   * output admittance at lp
   alter vin ac = 0

@@ -18,7 +18,7 @@ The input is shifted down by an NMOS follower and drives the PMOS gate of a Park
 
 | cell | file | content | view in sign-off |
 |---|---|---|---|
-| sb_gm | ip/sb_gm.spice | input follower 560/0.7 with its drain shielded by a cascode from VDDF, and its sink, composite (NMOS 1600/1, PMOS 1200/0.35 with its body at VDD), bottom node B held by a flipped voltage follower whose drain is a port of its own | inside sb_core |
+| sb_gm | ip/sb_gm.spice | input follower 560/0.7 with its drain shielded by a cascode from VDDF, and its sink, composite (NMOS 1600/1, PMOS 1200/0.35 with its body at VDD), bottom node B held by a flipped voltage follower whose drain is a port of its own, and its SB and INL brought out so that sb_core names them | inside sb_core |
 | sb_core | ip/sb_core.spice | main and replica sb_gm, the replica's input resistor of about 1 kOhm, degenerated and cascoded NMOS copies, degenerated PMOS mirrors 240/0.35 | drawn by layout/sb_core.tcl, extracted |
 | sb_load | ip/sb_load.spice | two res_high_po loads of about 0.85 kOhm, a slow common-mode amplifier (about 1 MHz), a super source follower with a snubber driving VCMX | schematic |
 | sb_bias | ip/sb_bias.spice | PTAT beta multiplier with res_high_po and start-up, its PMOS copies cascoded, NB, PB, PO and NC, the VB loop with its source's reference drain held at VB, the bias replica's drain shield, and VDDF filtered from VDD | schematic |
@@ -104,7 +104,7 @@ The project needs the `signoff` command of this machine, ngspice 45, Magic, netg
 | signoff/core.toml | analog | DRC, LVS and extraction of sb_core, its transconductance row, and the layout fault |
 | signoff/margins.toml | models | the operating-point margins, on the schematic |
 
-The whole-circuit benches probe nets inside the drawn core by their extracted names (for example xdut.xcore.xmain_sb), so they run with the layout and not with `--schematic`. The margins bench reads devices inside the core and therefore runs on the schematic.
+The whole-circuit benches and the model probe only ports and the main cell's nets main_sb and main_inl, which sb_core names in its schematic and labels in its layout's top cell, so each runs on the drawn core extracted and with `--schematic` alike. The margins bench reads devices inside the core and therefore runs on the schematic.
 
 ## Layout of the repository
 

@@ -67,6 +67,13 @@ The ports are labelled on their trunks in the channel, in the schematic's order.
 | HM | drain of the main cell's XMH, joined to GM at the level above |
 | VDDF | gates of XMD |
 
+Four inner nets are labelled the same way on their trunks, without being made ports, under the names that sb_core gives them in its schematic, so that a bench probes them alike on the schematic and on the extracted core.
+
+| label | net in the layout |
+|---|---|
+| main_sb, replica_sb | each cell's SB: sources of XMB and the tops of its two bottom resistors |
+| main_inl, replica_inl | each cell's INL: source and body of XMF, drain of XMS, gates of XMP |
+
 The wiring capacitance of the main nets, summed over the capacitors on each net in the run's build/signoff/core/netlists/sb_core.spice, is below. The column before the shields is the script of commit 5fc8acf extracted with `signoff extract signoff/core.toml sb_core` against the schematic of commit 3b42701, and the single stack's column is the earlier layout's, from the same command. The replica cell's nets are within 6% of the main cell's, except REFS, which carries 12% more than IN.
 
 | net | with the shields (fF) | before the shields (fF) | single stack (fF) |
@@ -97,7 +104,7 @@ The core's row, core_gm, is the differential transconductance d(I(LP) - I(LN))/d
 | fs_hot | 2.536 | 2.556 |
 | sf_cold | 2.866 | 2.838 |
 
-With this core extracted, `signoff sim signoff/speedbalun.toml ac --corner tt` at the same commit gives 6.99 dB of gain and 1.22 degrees of phase error, and `signoff sim signoff/speedbalun.toml ripple --corner tt,ff_cold` gives the ripple below. The columns without wiring are the same run's decks rerun with ngspice after every wiring capacitor was taken out of cells.spice. They stand for the schematic, since the ripple bench probes nets by their extracted names and does not run on the schematic.
+With this core extracted, `signoff sim signoff/speedbalun.toml ac --corner tt` at the same commit gives 6.99 dB of gain and 1.22 degrees of phase error, and `signoff sim signoff/speedbalun.toml ripple --corner tt,ff_cold` gives the ripple below. The columns without wiring are the same run's decks rerun with ngspice after every wiring capacitor was taken out of cells.spice. They stand for the schematic, since the ripple bench then probed nets by their extracted names and did not run on the schematic.
 
 | row | unit | limit | tt | ff_cold | tt, no wiring | ff_cold, no wiring |
 |---|---|---|---|---|---|---|
