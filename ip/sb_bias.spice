@@ -1,7 +1,7 @@
 .subckt sb_bias VDD VSS REF NB PB NC VB VBR PO VDDF
 
-* beta multiplier
-* 20/1 runs near the composite's gm/Id (about 20 per volt at tt), 4x wider for the log step
+* beta multiplier for NB, NC, PB, PO and PC; the cell current is set by the vb loop below
+* 20/1 near moderate inversion, 4x wider for the log step
 XM1 G G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=51.16 ps=51.16
 XM2 M2D G R VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 * as wide as the loads, so the bias current follows their corner
@@ -60,53 +60,66 @@ XP4C NC PC P4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd
 XN4 NC NC NX VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 XN5 NX VSS VSS sky130_fd_pr__res_high_po w=0.69 l=23
 
-* quarter-scale replica of one sb_gm stack at ref, same densities and drain voltages
-XRF RD REF RL RL sky130_fd_pr__nfet_01v8_lvt w=140 l=0.7 nf=7 ad=40.6 as=40.6 pd=284 ps=284
-XRD VDD VDDF RD VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=102 ps=102
-XRS RL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=3 nf=3 ad=14.5 as=14.5 pd=102 ps=102
-* gate on its own port so a bench can break the loop there
-XRN VDD VBR RS RS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=20 ad=116 as=116 pd=812 ps=812
-XRP RB RL RS VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=15 ad=87 as=87 pd=609 ps=609
-XRB RB RG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=62.5 l=0.5 nf=2 ad=18.1 as=18.1 pd=126 ps=126
-XRH RG NC RB VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
-* cascoded, unlike the cells' 2 um long XMI, because RG sits far below their G
-XRI RI PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=2 ad=7.25 as=7.25 pd=51.2 ps=51.2
-XRIC RG PC RI VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=2 ad=7.25 as=7.25 pd=51.2 ps=51.2
+* vb: a constant-transconductance loop of two composites at the cells' lengths and terminals
+* unit composite, a quarter of a cell; nmos gate on VBM behind XRVM, pmos gate on Z, the replica of the cells' INL
+XCN1 VDD VBM S1 S1 sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=20 ad=116 as=116 pd=823.2 ps=823.2
+XCP1 D1 Z S1 VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=15 ad=87 as=87 pd=617.4 ps=617.4
+* its current back to Z through R1, res_high_po as wide as the loads
+XR1 D1 Z VSS sky130_fd_pr__res_high_po w=2.85 l=22.9
+* three times wider composite, pmos gate at the top of R1, its current back to Z through R2 = R1
+* K = 3, not 4: at 4, I1 R1 left the unit's pmos 0.09 V of drain room at fs_hot (doc/notes/bias-centring.md)
+XCN2 VDD VBM S2 S2 sky130_fd_pr__nfet_01v8_lvt w=1200 l=1 nf=60 ad=348 as=348 pd=2470 ps=2470
+XCP2 D2 D1 S2 VDD sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=45 ad=261 as=261 pd=1852 ps=1852
+XR2 D2 Z VSS sky130_fd_pr__res_high_po w=2.85 l=22.9
 
-* vb loop, one stage with vb as its high-impedance node
-* the copy takes 14/62.5 of the replica's bottom current, in 7 um fingers, the narrowest that copy a wide one within 2 %
-* its cascode at nc holds the copy drain at the 0.25 V of rb
-XVC VK RG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
-XVK VB NC VK VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+* Z: folded flipped follower at REF, a quarter of the cells' input follower at their density and drain voltage
+XZF ZD REF Z Z sky130_fd_pr__nfet_01v8_lvt w=140 l=0.7 nf=7 ad=40.6 as=40.6 pd=288.1 ps=288.1
+XZD ZE VDDF ZD VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=2 ad=14.5 as=14.5 pd=102.3 ps=102.3
+* 1.25 follower currents into ZE through a long pmos mirror from an nb sink at the cells' sink density
+XZS1 ZM NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=62.5 l=3 nf=3 ad=18.12 as=18.12 pd=128.5 ps=128.5
+XZP1 ZM ZM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=10 ad=58 as=58 pd=411.6 ps=411.6
+XZP2 ZE ZM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=10 ad=58 as=58 pd=411.6 ps=411.6
+* the surplus folds through a pmos cascode at PC into a quarter-current nb sink at ZF
+XZK ZF PC ZE VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XZS2 ZF NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=3 nf=1 ad=3.625 as=3.625 pd=26.16 ps=26.16
+* shunt: takes the follower current and I1 + I2 from Z
+XZH Z ZF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XCZ ZF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* vb source, single for the headroom at sf_cold; XP7's drain Q is held at VB, so XP8 copies it at the same drain voltage
-* deep weak inversion and long, so XP8 stays saturated with 0.15 V across it
-XP7 Q PV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=3 nf=10 ad=72.5 as=72.5 pd=505.8 ps=505.8
-* 1.5 copies, of which the resistor below takes about 0.05
-XP8 VB PV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=375 l=3 nf=15 ad=108.75 as=108.75 pd=758.7 ps=758.7
-* with Q at VB, XP8's own conductance cancels and can come out negative, which puts a right-half-plane pole in the vb loop
-* about 2 mohm to VSS keeps it positive at every corner; VB is held against VSS, so its current does not follow VDD
-XRVB VB VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=294
-* Q held at VB by a follower from VB and a diode at its density back up; both share QS, so their body effect cancels
-* XP7's current short of 10 uA flows in the follower and pulls PV down, which closes XP7's loop
-* lvt and short for the drain room above QS at fs_hot, where VB is lowest; XQF still keeps 0.11 V at sf_cold
-XQF PV VB QS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XQD Q Q QS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* 12.5 uA from nb, a twin of the nb diode: 10 uA for XP7 and 2.5 uA for the follower
-* QS follows VB, so any conductance here reaches VB as a negative one; hence the cascode
-XN7 NK NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=1 nf=1 ad=1.81 as=1.81 pd=13.1 ps=13.1
-XN8 QS NW NK VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.5 nf=1 ad=1.81 as=1.81 pd=13.1 ps=13.1
-* cascode line: a narrow long diode in strong inversion, so NK sits about 0.2 V up and XN8 keeps room below QS at fs_hot
-XPW PW PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XPWC NW PC PW VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XNW NW NW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=2.58 ps=2.58
-* follower current into PV; its drain voltage is XP7's vsg, so it needs no cascode
-XQP PV PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* vb start-up: with VB low the follower is off, so KB pulls PV down until VB is up
-XKU1 VDD VSS K1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
-XKU2 K1 VSS KB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
-XKD KB VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKP PV KB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* amplifier: pmos pair on D1 and D2, diode loads, a current-mirror output with VB as its only high-impedance node
+* 10 uA tail: at 20 uA the vb loop crossed at 4 MHz with 30 degrees, against the poles of R1 and R2 with the gates on D1 and D2
+* at 6 uA the start-up took 2.2 us at sf_cold, slewing VB into the cells' gates
+XAT AT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XA1 A1 D2 AT VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=10 ad=58 as=58 pd=411.6 ps=411.6
+XA2 A2 D1 AT VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=10 ad=58 as=58 pd=411.6 ps=411.6
+XAN1 A1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XAN2 A2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* D2 up: less sink from VB, more source into it
+XAN3 VB A1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XAN4 AP A2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XAP1 AP AP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=23.2 as=23.2 pd=164.6 ps=164.6
+XAP2 VB AP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=23.2 as=23.2 pd=164.6 ps=164.6
+
+* start-up: a tenth-scale sense composite at VB and Z; until it carries about half its settled current
+* K1 stays up, K2 down, and XKI pulls VB up
+XKN VDD VB KS KS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XKP KM Z KS VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=8.7 as=8.7 pd=62.32 ps=62.32
+XKM KM KM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XKD K1 KM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* release at about half the settled current: the pull-up is a pb copy, which tracks the sense composite within 0.31 to 0.36
+XKU K1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKU3 VDD VSS KU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
+XKU4 KU3 VSS K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
+XK2 K2 K1 KE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* no injection before NB is up, else VB runs ahead of Z and the cells overshoot
+XKE KE NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKI VB K2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBR is a port of its own, so a bench can open the vb loop there
+* about 5 kohm between VB and the multiplier's gates, so their capacitance does not hold VB still at the signal frequency
+* the main cell's S couples part of the signal onto VB, and the replica's current then cancels part of the two paths' phase difference
+* without it the phase error read 2.6 degrees at ss_cold; more than about 10 kohm takes the vb loop below 55 degrees
+XRVM VBR VBM VSS sky130_fd_pr__res_high_po w=0.69 l=10
 
 * filtered supply for the follower drain shields, about 220 kohm and 7 pf, a corner near 100 khz
 * it carries only gate leakage, so VDDF sits at VDD in dc
