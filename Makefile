@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ff_cold fs_hot sf_cold
 CURVE_CORNERS ?= tt,ss_cold,ff_cold,fs_hot,sf_cold
 CURVES := build/curves
 
-.PHONY: setup tone sim layout pytest signoff test records curves clean
+.PHONY: setup tone sim layout pytest signoff test records curves mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -47,6 +47,16 @@ curves: setup layout records
 	signoff sim signoff/speedbalun.toml offset --corner tt --samples 30 -j 2 --out $(CURVES)/offset
 	signoff sim doc/curves/curves.toml thd_sweep --corner tt -j 2 --out $(CURVES)/thd
 	$(PYTHON) doc/plots.py --runs $(CURVES)/corners/spec --offset $(CURVES)/offset/spec --thd $(CURVES)/thd/spec --corners $(CURVE_CORNERS)
+
+# too long for CI: the gain over 200 mismatch samples at sf_cold and fs_hot, the offset over 200 samples
+# of another seed than the row's, and the supply ripple over 30 samples at tt, into build/mismatch
+# signoff sim exits 1 when a row misses over these samples; that is a record, so each run goes on and the target fails at the end
+mismatch: setup layout
+	@status=0; \
+	signoff sim signoff/speedbalun.toml ac --corner sf_cold,fs_hot --samples 200 -j 4 --out build/mismatch/gain || status=1; \
+	signoff sim signoff/speedbalun.toml offset --corner tt --samples 200 --seed 7 -j 4 --out build/mismatch/offset || status=1; \
+	signoff sim signoff/speedbalun.toml ripple --corner tt --samples 30 -j 4 --out build/mismatch/ripple || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -87,9 +87,10 @@ XZH Z ZF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=
 XCZ ZF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * amplifier: pmos pair on D1 and D2, diode loads, a current-mirror output with VB as its only high-impedance node
-* 10 uA tail: at 20 uA the vb loop crossed at 4 MHz with 30 degrees, against the poles of R1 and R2 with the gates on D1 and D2
+* 9 uA tail: at 20 uA the vb loop crossed at 4 MHz with 30 degrees, against the poles of R1 and R2 with the gates on D1 and D2
+* at 10 uA the margin fell to 54.5 degrees at ss, -20 C, 1.98 V, low passives
 * at 6 uA the start-up took 2.2 us at sf_cold, slewing VB into the cells' gates
-XAT AT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XAT AT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XA1 A1 D2 AT VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=10 ad=58 as=58 pd=411.6 ps=411.6
 XA2 A2 D1 AT VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=10 ad=58 as=58 pd=411.6 ps=411.6
 XAN1 A1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=21.16 ps=21.16
