@@ -61,16 +61,18 @@ XN4 NC NC NX VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41
 XN5 NX VSS VSS sky130_fd_pr__res_high_po w=0.69 l=23
 
 * vb: a constant-transconductance loop of two composites at the cells' lengths and terminals
-* unit composite, a quarter of a cell; nmos gate on VBM behind XRVM, pmos gate on Z, the replica of the cells' INL
-XCN1 VDD VBM S1 S1 sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=20 ad=116 as=116 pd=823.2 ps=823.2
-XCP1 D1 Z S1 VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=15 ad=87 as=87 pd=617.4 ps=617.4
+* unit composite, half a cell; nmos gate on VBM behind XRVM, pmos gate on Z, the replica of the cells' INL
+* twice the area of the first cut: the four composites held 78 % of the cell current's mismatch variance
+XCN1 VDD VBM S1 S1 sky130_fd_pr__nfet_01v8_lvt w=800 l=1 nf=40 ad=232 as=232 pd=1646.4 ps=1646.4
+XCP1 D1 Z S1 VDD sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=30 ad=174 as=174 pd=1234.8 ps=1234.8
 * its current back to Z through R1, res_high_po as wide as the loads
-XR1 D1 Z VSS sky130_fd_pr__res_high_po w=2.85 l=22.9
+* 10.82, not half of 22.9: the contact heads do not halve, and the gain is centred on it
+XR1 D1 Z VSS sky130_fd_pr__res_high_po w=2.85 l=10.82
 * three times wider composite, pmos gate at the top of R1, its current back to Z through R2 = R1
 * K = 3, not 4: at 4, I1 R1 left the unit's pmos 0.09 V of drain room at fs_hot (doc/notes/bias-centring.md)
-XCN2 VDD VBM S2 S2 sky130_fd_pr__nfet_01v8_lvt w=1200 l=1 nf=60 ad=348 as=348 pd=2470 ps=2470
-XCP2 D2 D1 S2 VDD sky130_fd_pr__pfet_01v8_lvt w=900 l=0.35 nf=45 ad=261 as=261 pd=1852 ps=1852
-XR2 D2 Z VSS sky130_fd_pr__res_high_po w=2.85 l=22.9
+XCN2 VDD VBM S2 S2 sky130_fd_pr__nfet_01v8_lvt w=2400 l=1 nf=120 ad=696 as=696 pd=4939.2 ps=4939.2
+XCP2 D2 D1 S2 VDD sky130_fd_pr__pfet_01v8_lvt w=1800 l=0.35 nf=90 ad=522 as=522 pd=3704.4 ps=3704.4
+XR2 D2 Z VSS sky130_fd_pr__res_high_po w=2.85 l=10.82
 
 * Z: folded flipped follower at REF, a quarter of the cells' input follower at their density and drain voltage
 XZF ZD REF Z Z sky130_fd_pr__nfet_01v8_lvt w=140 l=0.7 nf=7 ad=40.6 as=40.6 pd=288.1 ps=288.1
@@ -101,7 +103,7 @@ XAN4 AP A2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=21.16 
 XAP1 AP AP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=23.2 as=23.2 pd=164.6 ps=164.6
 XAP2 VB AP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=23.2 as=23.2 pd=164.6 ps=164.6
 
-* start-up: a tenth-scale sense composite at VB and Z; until it carries about half its settled current
+* start-up: a sense composite at a fortieth of a cell, at VB and Z; until it carries about half its settled current
 * K1 stays up, K2 down, and XKI pulls VB up
 XKN VDD VB KS KS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XKP KM Z KS VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=8.7 as=8.7 pd=62.32 ps=62.32
