@@ -189,3 +189,73 @@ The change to the core and the bias for supply ripple was reviewed by one review
      - Reports an estimate
      - The comments in ip/ and the datasheet use the corrected figures.
      - sb_bias and sb_core netlists.
+
+Review of the centring and matching
+-----------------------------------
+
+Findings 25 to 28 come from a review of the supply-held converter that ran its benches over mismatch at the locked corners, at held-out points and with supply steps. Findings 29 to 33 come from a review of the centring plan that worked by reading, with closed-form sums from the kit's model cards. The bias chosen from that plan, VB from a constant-transconductance loop of composite replicas, was then given with the specification alone to one reviewer, who worked failing cases with small ngspice decks on the kit's models (findings 34 to 38). The loop as built and its attempts are in doc/notes/bias-centring.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25. The gain does not hold over mismatch: 30 samples at sf_cold gave 2.62 to 8.28 dB, because the bias mirrors ran in weak inversion at small area and about eight mirror stages lay between the multiplier and the cells (cell current sigma 14.3 %).
+     - Misses gain for a quarter to a third of parts
+     - VB comes from a loop around composite replicas with no mirror between it and the cells. The cell current's sigma is 2.0 % at tt and 2.1 % at sf_cold over 30 samples (2.33 % over 200 at sf_cold), and the gain's three-sigma range is 4.84 to 7.41 dB over the five corners.
+     - gain_mismatch rows (3sigma of 30 samples at every locked corner) and cell_current_mismatch rows (tt and sf_cold); 200-sample runs of `make mismatch`, recorded in doc/notes/bias-centring.md.
+   * - 26. The offset sigma lost its margin: 3.51 mV over the row's 30 samples.
+     - Degrades margin
+     - A per-group run on the schematic put the variance in the composites, the input followers, the PMOS mirrors, the buffers and the NMOS copies, none of which changed. The extracted core's 30 samples read higher than the schematic's (2.73 mV) and than 200 samples, so the rise was mostly the draw. A four-times larger buffer sink cut the variance by 5 % and added 0.45 degrees of phase error, and was not kept (doc/notes/offset-sigma.md).
+     - offset_sigma row (2.46 mV over its 30 samples with the new bias); 3.04 mV over 200 samples of seed 7 (`make mismatch`, doc/notes/offset-sigma.md).
+   * - 27. The ac bench probed v(xdut.xcore.xmain_sb), a net of the extracted core alone.
+     - Breaks the schematic-to-extracted comparison
+     - sb_gm brings out SB and INL, sb_core names them main_sb and main_inl, and the layout labels them in the top cell (doc/notes/bench-probe-names.md).
+     - Every bench of signoff/speedbalun.toml run once with --schematic and once extracted at tt.
+   * - 28. The output common mode follows the supply: 38 to 40 mV after a 50 mV step, -5 to -8.5 dB at 1 MHz.
+     - Loads the filter's common-mode rejection
+     - None in this block; the figures are for the datasheet.
+     - Not covered yet: the datasheet's supply section will state both figures with the drawn blocks.
+   * - 29. The budget had no line for the gain's rise with the supply.
+     - The nominal budget cannot be met
+     - Row gain_supply at every locked corner. The rise turned out to come mostly from the cell current (4.2 % at sf_cold) and the core's uncascoded PMOS copies, whose output conductance falls with VDD, not from the slope factor (the composite's gm over its current moves 1.2 %).
+     - gain_supply row: 0.10 to 0.20 dB at four corners, 0.73 dB at fs_hot, listed in signoff/pending.
+   * - 30. A multiplier of composites with the resistor between the joined sources leaves the PMOS slope factor in gm R.
+     - Leaves 0.2 to 0.5 dB of the window
+     - The resistor lifts the wide composite's PMOS gate. The split form was tried for the drain room and lost 20 % of current and the supply slope (doc/notes/bias-centring.md, attempt 2).
+     - Nominal gain 5.62 to 6.39 dB at the five corners (ac bench), 5.62 to 7.23 dB at the forty crossings.
+   * - 31. A transconductance loop against a resistor is limited by its own offset.
+     - Uses most of the mismatch budget
+     - Not taken; the multiplier of composites was built.
+     - cell_current_mismatch rows.
+   * - 32. One percent a stage cannot give 3 % of cell current over eight stages.
+     - Misses the cell current row
+     - The chain is the replica against the cells, with no mirror.
+     - cell_current_mismatch rows.
+   * - 33. Thirty samples cannot certify a budget with 0.12 dB of slack.
+     - A compliant design can fail CI by the seed
+     - The three-sigma rows have 0.09 dB of room at fs_hot (7.41 dB over the rows' 30 samples, 7.29 dB over 200); the 200-sample runs are recorded.
+     - gain_mismatch rows; `make mismatch`.
+   * - 34. With K = 4 the unit composite's drain sits at Z + I1 R1, about 0.10 V from triode at fs_hot, so gm R1 falls short of ln K there and the gain rises 0.90 dB from 1.62 to 1.98 V at fs, 85 C.
+     - Misses the supply row
+     - K = 3 leaves 0.12 V. Three attempts to hold the unit's drain at the cells' bottom level each lost another row (doc/notes/bias-centring.md).
+     - gain_supply and cell_current_supply rows at fs_hot, listed in signoff/pending with 0.73 dB and 11.7 %.
+   * - 35. A Z follower with a fixed drain voltage does not follow the cells' input followers, whose drains move with VDD (about 12 mV/V of VGS).
+     - Misses the supply row
+     - Z's follower has the cells' drain shield from VDDF, so Z stays within 3 mV of INL.
+     - gain_supply row at tt, ss_cold, ff_cold and sf_cold.
+   * - 36. The cells carry K times the unit's current only while the unit's drain sits at the cells' bottom level B; about 0.8 % of current for each 10 mV.
+     - Misses the nominal gain budget
+     - Not mended: the unit's drain sits at Z + I1 R1. R1 is set so that the five nominal gains fit 5.6 to 6.4 dB; see finding 34.
+     - Nominal gain at the five corners (ac bench); cell current over the supply.
+   * - 37. The unit at 300/0.35 has 1.06 mV of threshold sigma, and the loop amplifies it.
+     - Degrades margin
+     - A per-group run put 78 % of the cell current's variance in the four multiplier composites, so they were doubled to half a cell (2.84 mA at tt, against 2.76).
+     - cell_current_mismatch rows (2.0 and 2.1 % against 2.5 %); 2.33 % over 200 samples at sf_cold.
+   * - 38. A one-stage amplifier cannot reach VB at sf_cold from inputs at 0.5 to 0.6 V.
+     - Degrades margin
+     - The amplifier's output is a current mirror whose PMOS side reaches within about 0.17 V of VDD, so VB reaches 1.45 V at sf_cold; VDD - VB is 171 mV there.
+     - vb_headroom row (171 mV at sf_cold); vb_loop_phase_margin row (63.2 to 70.3 degrees, 59.8 at the crossings).

@@ -4,6 +4,8 @@ Speedbalun is a DC-coupled single-ended to differential converter for the IF inp
 
 The input is shifted down by an NMOS follower and drives the PMOS gate of a Park-Schaumann composite transistor, whose NMOS gate sits on a bias line VB. An identical replica cell at REF carries no signal. The main cell's current is copied as a sink into LP and, through a PMOS mirror, as a source into LN, and the replica's current is copied the other way round, so the composite's threshold sum and its DC offset cancel between the two cells. res_high_po loads from LP and LN to VCMX set the gain, and a common-mode loop holds the outputs at VCM. Each output buffer is a standard-threshold NMOS follower followed by an LVT NMOS diode back up, so the load nodes sit 0.11 to 0.14 V above the outputs at every corner (see doc/notes/load-level-plan.md).
 
+VB comes from a loop that holds the transconductance of a composite replica against a res_high_po as wide as the loads: a unit composite and one three times wider share VB, the wide one's PMOS gate is lifted above the unit's by the unit's current in R1, and an amplifier sets VB so that both carry the same current. The unit's transconductance is then about ln 3 / R1, and the cells, at the same VB and input level, carry four times its current, so the gain follows R_L / R1 rather than a copied bias current (doc/notes/bias-centring.md).
+
 ```
  IN --1k-- [main sb_gm: follower, composite, FVF input B] ==NMOS copy=============> LP (sink)
                                                           ==NMOS copy==> PMOS mirror ==> LN (source)
@@ -11,7 +13,7 @@ The input is shifted down by an NMOS follower and drives the PMOS gate of a Park
                                                           ==NMOS copy==> PMOS mirror ==> LP (source)
  LP --[sb_buf: nfet_01v8 follower, nfet_01v8_lvt diode]-- OUTP      LN --[sb_buf]-- OUTN
  LP, LN --R_L-- VCMX <-- super source follower <-- amplifier sensing OUTP, OUTN against VCM   (sb_load)
- sb_bias: PTAT beta multiplier with start-up --> NB PB PO NC;  VB from a loop around a quarter-scale replica stack
+ sb_bias: PTAT beta multiplier with start-up --> NB PB PO NC;  VB from a constant-gm loop of composite replicas against R1 ~ R_L
 ```
 
 ## Blocks
@@ -21,7 +23,7 @@ The input is shifted down by an NMOS follower and drives the PMOS gate of a Park
 | sb_gm | ip/sb_gm.spice | input follower 560/0.7 with its drain shielded by a cascode from VDDF, and its sink, composite (NMOS 1600/1, PMOS 1200/0.35 with its body at VDD), bottom node B held by a flipped voltage follower whose drain is a port of its own, and its SB and INL brought out so that sb_core names them | inside sb_core |
 | sb_core | ip/sb_core.spice | main and replica sb_gm, the replica's input resistor of about 1 kOhm, degenerated and cascoded NMOS copies, degenerated PMOS mirrors 240/0.35 | drawn by layout/sb_core.tcl, extracted |
 | sb_load | ip/sb_load.spice | two res_high_po loads of about 0.85 kOhm, a slow common-mode amplifier (about 1 MHz), a super source follower with a snubber driving VCMX | schematic |
-| sb_bias | ip/sb_bias.spice | PTAT beta multiplier with res_high_po and start-up, its PMOS copies cascoded, NB, PB, PO and NC, the VB loop with its source's reference drain held at VB, the bias replica's drain shield, and VDDF filtered from VDD | schematic |
+| sb_bias | ip/sb_bias.spice | PTAT beta multiplier with res_high_po and start-up for NB, PB, PO, NC and PC; VB from a constant-transconductance loop of two composite replicas (a quarter and three quarters of a cell) whose lift resistor is as wide as the loads, with its input reference Z held by a flipped follower at REF, an amplifier and a start-up of its own; VDDF filtered from VDD | schematic |
 | sb_buf | ip/sb_buf.spice | nfet_01v8 follower to MID, nfet_01v8_lvt diode from OUT to MID in one p-well, midpoint sink from NB, degenerated output source from PO, two instances | schematic |
 | speedbalun | ip/speedbalun.spice | top level, wiring and wire estimates | schematic |
 
@@ -38,56 +40,59 @@ The input is shifted down by an NMOS follower and drives the PMOS gate of a Park
 
 ## Results
 
-Every figure below was made by `signoff run` on each configuration in signoff/ at commit d469d29 on 2026-12-25 (the design of commit 4cedc0e), and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's.
+Every figure below was made by `signoff run` on signoff/speedbalun.toml and signoff/margins.toml at commit a0e51eb and on signoff/core.toml at commit f2fbbba (the same core) on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's.
 
 | row | unit | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
-| gain | dB | 4.5 to 7.5 | 6.08 | 5.18 | 5.90 | 6.86 | 5.00 |
-| bandwidth | MHz | at least 50 | 101 | 93.9 | 88.5 | 101 | 94.9 |
-| phase_error | deg | at most 3 | 1.12 | 1.46 | 1.13 | 0.84 | 1.51 |
-| noise | nV/rtHz | at most 15 | 10.9 | 10.9 | 10.5 | 11.1 | 11.0 |
+| gain | dB | 4.5 to 7.5 | 6.06 | 5.62 | 6.39 | 6.31 | 5.66 |
+| bandwidth | MHz | at least 50 | 101 | 93.3 | 87.7 | 102 | 94.0 |
+| phase_error | deg | at most 3 | 0.94 | 1.03 | 0.95 | 0.79 | 1.04 |
+| noise | nV/rtHz | at most 15 | 10.9 | 10.5 | 10.1 | 11.5 | 10.5 |
 | offset | mV | at most 3 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| offset_sigma (30 samples) | mV | at most 4 | 3.51 | | | | |
-| supply_current | mA | at most 3 | 2.66 | | | | |
+| offset_sigma (30 samples) | mV | at most 4 | 2.46 | | | | |
+| supply_current | mA | at most 3 | 2.84 | | | | |
 | cm_loop_phase_margin | deg | at least 55 | 95.0 | 94.6 | 96.0 | 93.8 | 95.6 |
-| startup | us | at most 2 | 0 | 1.01 | 0 | 0 | 1.25 |
-| function_tt (burst) | dB | 4.5 to 7.5 | 6.07 | | | | |
-| function (tone) | dB | 4.5 to 7.5 | 6.05 | 5.13 | 5.77 | 6.78 | 4.94 |
-| imbalance (stretch) | dB | at most 0.2 | 0.083 | 0.126 | 0.016 | 0.091 | 0.148 |
-| thd (stretch) | dBc | at most -40 | -19.8 (unmet) | -19.4 (unmet) | -19.4 (unmet) | -20.3 (unmet) | -19.3 (unmet) |
-| model_noise | % | at most 15 | 0.076 | 0.31 | 0.18 | 0.078 | 0.30 |
+| vb_loop_phase_margin | deg | at least 55 | 63.8 | 66.6 | 63.2 | 65.0 | 70.3 |
+| follower_loop_phase_margin | deg | at least 55 | 66.6 | 72.7 | 72.7 | 63.3 | 73.4 |
+| flipped_loop_phase_margin | deg | at least 55 | 60.5 | 60.9 | 63.8 | 60.9 | 61.6 |
+| startup | us | at most 2 | 0 | 1.04 | 0 | 0 | 1.79 |
+| function_tt (burst) | dB | 4.5 to 7.5 | 6.04 | | | | |
+| function (tone) | dB | 4.5 to 7.5 | 6.06 | 5.58 | 6.26 | 6.26 | 5.61 |
+| imbalance (stretch) | dB | at most 0.2 | 0.122 | 0.183 | 0.071 | 0.096 | 0.198 |
+| thd (stretch) | dBc | at most -40 | -22.1 (unmet) | -21.2 (unmet) | -25.7 (unmet) | -27.1 (unmet) | -20.4 (unmet) |
+| model_noise | % | at most 15 | 0.078 | 0.28 | 0.15 | 0.068 | 0.25 |
 
 The model_noise row is the Python model's input noise at 10 MHz against the whole circuit's .noise, both on the same netlists. The model, its figures beside the transistors' and its burst SNR are described in the [datasheet](doc/datasheet.md), which also gives the input window over which the gain row holds, the supply figures and the curves.
 
-The systematic offset is below 0.4 uV at every corner. The two cells are equal in the schematic, and a capacitance-only extraction does not move their DC operating points, so the drawn core's residue does not show here. 200-sample runs of an earlier design are recorded in doc/notes/offset-sigma.md.
+The systematic offset is below 0.4 uV at every corner. The two cells are equal in the schematic, and a capacitance-only extraction does not move their DC operating points, so the drawn core's residue does not show here. The offset sigma over 200 samples of another draw is 3.03 mV (doc/notes/offset-sigma.md).
 
-The project's own rows hold the loops' stability, the supply ripple and the cell current against the supply (same run, drawn core extracted), and the operating-point margins (signoff/margins.toml, on the schematic, whose DC operating point the extraction does not move). All are met.
+The project's own rows hold the supply ripple, the gain and the cell current against the supply, the gain and the cell current over mismatch (same run, drawn core extracted), and the operating-point margins (signoff/margins.toml, on the schematic, whose DC operating point the extraction does not move).
 
 | row | unit | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
-| vb_loop_phase_margin | deg | at least 55 | 90.3 | 90.9 | 90.5 | 90.1 | 91.4 |
-| follower_loop_phase_margin | deg | at least 55 | 66.7 | 72.7 | 72.7 | 63.3 | 73.3 |
-| flipped_loop_phase_margin | deg | at least 55 | 60.6 | 60.8 | 63.7 | 61.4 | 61.6 |
-| supply_ripple_1mhz | dB | at most -60 | -95.8 | -86.4 | -85.8 | -89.1 | -86.6 |
-| supply_ripple_20mhz | dB | at most -40 | -63.1 | -60.9 | -59.7 | -55.3 | -59.8 |
-| cell_current_supply | % | at most 5 | 1.84 | 3.40 | 2.02 | 0.75 | 3.36 |
-| composite_headroom | mV | at least 100 | 403 | 569 | 436 | 125 | 642 |
-| copy_headroom | mV | at least 100 | 190 | 153 | 177 | 140 | 168 |
+| supply_ripple_1mhz | dB | at most -60 | -95.2 | -85.6 | -85.1 | -90.2 | -85.5 |
+| supply_ripple_20mhz | dB | at most -40 | -62.8 | -59.4 | -58.1 | -55.6 | -58.2 |
+| gain_supply | dB | at most 0.25 | 0.10 | 0.13 | 0.14 | 0.73 (unmet) | 0.20 |
+| cell_current_supply | % | at most 5 | 3.36 | 3.46 | 3.66 | 11.7 (unmet) | 2.45 |
+| gain_mismatch (3sigma of 30 samples) | dB | 4.5 to 7.5 | 5.29 to 6.98 | 4.84 to 6.52 | 5.60 to 7.29 | 5.31 to 7.41 | 4.94 to 6.51 |
+| cell_current_mismatch (sigma/mean of 30 samples) | | at most 0.025 | 0.0200 | | | | 0.0208 |
+| composite_headroom | mV | at least 100 | 403 | 571 | 438 | 124 | 645 |
+| copy_headroom | mV | at least 100 | 191 | 142 | 165 | 143 | 152 |
 | sink_headroom | mV | at least 100 | 215 | 193 | 247 | 162 | 254 |
-| buffer_headroom | mV | at least 100 | 202 | 184 | 226 | 151 | 245 |
-| vb_headroom (VDD - VB) | mV | at least 150 | 525 | 212 | 711 | 871 | 178 |
+| buffer_headroom | mV | at least 100 | 202 | 181 | 222 | 155 | 240 |
+| vb_headroom (VDD - VB) | mV | at least 150 | 525 | 207 | 706 | 879 | 171 |
 
-The ripple rows take the differential output per volt of ripple on VDD with IN at DC through its 1 kOhm source and REF driven. The cell_current_supply row sweeps VDD from 1.62 to 1.98 V at the corner's process and temperature. The margins hold over the input's 50 mV peak. Every loop is opened at a port of its own and measured with Middlebrook's double injection.
+The ripple rows take the differential output per volt of ripple on VDD with IN at DC through its 1 kOhm source and REF driven. The gain_supply and cell_current_supply rows compare 1.62 and 1.98 V at the corner's process and temperature. Over 200 samples (`make mismatch`) the gain's three-sigma range is 4.91 to 7.29 dB and the cell current's sigma over mean 2.33 % at sf_cold and 2.08 % at fs_hot. The margins hold over the input's 50 mV peak. Every loop is opened at a port of its own and measured with Middlebrook's double injection.
 
-The drawn core (signoff/core.toml, same run) passes DRC in Magic's full rules and the kit's KLayout deck with no violation, matches its schematic in LVS (43 devices, 13 ports), and extracts 6136 fF of wiring capacitance on 44407 um2. Its own row, the core's differential transconductance with bench-made bias lines, is 2.72, 2.82, 2.86, 2.56 and 2.84 mS at tt, ss_cold, ff_cold, fs_hot and sf_cold, against 2.0 to 2.95 mS. The layout is described in doc/notes/core-layout.md.
+The drawn core (signoff/core.toml) passes DRC in Magic's full rules and the kit's KLayout deck with no violation, matches its schematic in LVS (43 devices, 13 ports), and extracts 6136 fF of wiring capacitance on 44407 um2. Its own row, the core's differential transconductance with bench-made bias lines, is 2.72, 2.82, 2.86, 2.56 and 2.84 mS at tt, ss_cold, ff_cold, fs_hot and sf_cold, against 2.0 to 2.95 mS. The layout is described in doc/notes/core-layout.md.
 
 ![sb_core layout](doc/sb_core.png)
 
-The three planted faults are caught in the same run: a start-up injector with its gate on VSS fails the startup row, load resistors drawn at twice their length raise the model's R_L and fail the gain row, and a flipped-follower gate strapped to NB in the layout script fails LVS. The forty crossings of process, temperature, supply and passives were run once outside CI, and every row holds at each (doc/notes/crossings.md). What is unmet or not built yet stands in signoff/pending, which CI prints: the THD stretch row, the gain and the supply ripple over mismatch (doc/notes/bias-mismatch.md), power-down and auto-reference, and a fault of signoff's labels.
+The three planted faults are caught in the same run: a start-up injector with its gate on VSS fails the startup row, load resistors drawn at twice their length raise the model's R_L and fail the gain row, and a flipped-follower gate strapped to NB in the layout script fails LVS. The forty crossings of process, temperature, supply and passives were run once outside CI for the gain, the start-up and every margin, and each of those rows holds at each crossing (doc/notes/crossings.md). What is unmet or not built yet stands in signoff/pending, which CI prints: the gain's and the cell current's change over the supply at fs_hot (doc/notes/bias-centring.md), the THD stretch row, the supply ripple and the phase error over mismatch, the gain's sigma not carried by the cell current (a budget no row judges), power-down and auto-reference, and a fault of signoff's labels.
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Each configuration in signoff/ now ends in SIGNOFF PASS. The rows left in signoff/pending are the project's own (the THD stretch row, the gain and the ripple over mismatch, the two modes not built, and a fault of signoff's labels), which no configuration judges, and CI prints them.
+The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml and signoff/margins.toml end in SIGNOFF PASS. signoff/speedbalun.toml ends in SIGNOFF OPEN, because its gain_supply and cell_current_supply rows miss at fs_hot and stand in signoff/pending with their figures. The other rows left there are the project's own, which no configuration judges, and CI prints them.
 
 | command | what it does |
 |---|---|
@@ -96,6 +101,7 @@ The project needs the `signoff` command of this machine, ngspice 45, Magic, netg
 | `make test` | installs the Python packages, runs the pytest tests of the measurement code and the model, draws the core, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner while designing |
 | `make records` | runs the model bench at every corner and the model's burst SNR against input level into build/records (recorded in doc/records.md) |
+| `make mismatch` | the gain over 200 mismatch samples at sf_cold and fs_hot, the offset over 200 samples of seed 7 and the supply ripple over 30 samples at tt, into build/mismatch (recorded in doc/notes/bias-centring.md and doc/notes/offset-sigma.md) |
 | `make curves` | runs `make records` and the simulations of the datasheet's curves, and draws them into doc/plots with doc/plots.py (doc/curves/README.md) |
 
 | configuration | kind | what it judges |

@@ -1,5 +1,56 @@
 # Crossings
 
+## With VB from the constant-transconductance loop
+
+The ac, startup and cmloop benches and the headroom bench were run once outside CI at the forty crossings: every process (tt, ss, ff, sf, fs) at -20 and 85 C, at 1.62 and 1.98 V, with the passives low and high, on the design of commit a0e51eb. Each crossing was a temporary extra corner in an uncommitted copy of the limits file and of signoff/margins.toml, run with `signoff sim ... --samples 0`. The whole-circuit benches ran with the drawn core extracted, the headroom bench on the schematic. The flipped bench ran on commit 1da1fa5, whose multiplier composites were half the size; they set neither NC nor PB, which bias the flipped follower. The noise, ripple and bias_supply benches and the mismatch samples were not run at the crossings this time.
+
+| crossing | gain (dB) | bandwidth (MHz) | phase error (deg) | start-up (us) | VB loop (deg) | follower loop (deg) | flipped loop (deg) | composite (mV) | copy (mV) | sink (mV) | buffer (mV) | VB (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt -20 C 1.62 V low | 6.04 | 131 | 0.77 | 0.49 | 66.3 | 62.8 | 58.5 | 486 | 151 | 193 | 171 | 278 |
+| tt -20 C 1.62 V high | 5.89 | 90 | 1.03 | 0.49 | 67.3 | 72.5 | 62.0 | 487 | 148 | 218 | 203 | 294 |
+| tt -20 C 1.98 V low | 6.14 | 134 | 0.78 | 0.00 | 60.4 | 64.0 | 58.9 | 516 | 171 | 195 | 168 | 602 |
+| tt -20 C 1.98 V high | 6.02 | 92 | 0.96 | 0.00 | 62.5 | 73.0 | 62.5 | 520 | 164 | 221 | 200 | 618 |
+| tt 85 C 1.62 V low | 6.07 | 109 | 0.84 | 0.00 | 65.8 | 59.9 | 59.4 | 269 | 183 | 198 | 196 | 440 |
+| tt 85 C 1.62 V high | 6.06 | 76 | 1.12 | 0.00 | 67.0 | 69.9 | 62.8 | 265 | 215 | 233 | 237 | 458 |
+| tt 85 C 1.98 V low | 6.05 | 112 | 0.80 | 0.00 | 62.4 | 61.2 | 60.1 | 297 | 159 | 200 | 195 | 763 |
+| tt 85 C 1.98 V high | 6.08 | 78 | 1.01 | 0.00 | 64.5 | 70.4 | 63.4 | 300 | 207 | 236 | 235 | 782 |
+| ss -20 C 1.62 V low | 5.81 | 133 | 0.76 | 0.95 | 65.6 | 63.1 | 57.3 | 572 | 143 | 167 | 147 | 191 |
+| ss -20 C 1.62 V high | 5.62 | 93 | 1.03 | 1.04 | 66.6 | 72.7 | 60.9 | 571 | 142 | 193 | 181 | 207 |
+| ss -20 C 1.98 V low | 5.89 | 137 | 0.76 | 0.00 | 59.8 | 64.6 | 57.7 | 600 | 167 | 169 | 144 | 513 |
+| ss -20 C 1.98 V high | 5.74 | 95 | 0.95 | 0.00 | 62.1 | 73.3 | 61.4 | 602 | 161 | 195 | 177 | 529 |
+| ss 85 C 1.62 V low | 5.79 | 113 | 0.83 | 0.00 | 64.4 | 60.2 | 57.5 | 353 | 188 | 171 | 172 | 358 |
+| ss 85 C 1.62 V high | 5.71 | 80 | 1.13 | 0.13 | 65.7 | 70.0 | 61.0 | 347 | 215 | 206 | 214 | 377 |
+| ss 85 C 1.98 V low | 5.81 | 116 | 0.81 | 0.00 | 61.5 | 61.9 | 58.1 | 381 | 163 | 174 | 170 | 679 |
+| ss 85 C 1.98 V high | 5.79 | 82 | 1.02 | 0.00 | 63.5 | 70.7 | 61.6 | 383 | 211 | 209 | 212 | 698 |
+| ff -20 C 1.62 V low | 6.34 | 127 | 0.77 | 0.10 | 67.5 | 62.5 | 60.0 | 401 | 155 | 218 | 193 | 364 |
+| ff -20 C 1.62 V high | 6.25 | 86 | 1.01 | 0.10 | 68.4 | 72.4 | 63.3 | 404 | 150 | 244 | 225 | 380 |
+| ff -20 C 1.98 V low | 6.45 | 130 | 0.77 | 0.00 | 61.1 | 63.5 | 60.4 | 432 | 173 | 221 | 191 | 690 |
+| ff -20 C 1.98 V high | 6.39 | 88 | 0.95 | 0.00 | 63.2 | 72.7 | 63.8 | 438 | 165 | 247 | 222 | 706 |
+| ff 85 C 1.62 V low | 6.74 | 102 | 0.81 | 0.00 | 68.8 | 59.8 | 61.9 | 183 | 173 | 224 | 217 | 515 |
+| ff 85 C 1.62 V high | 6.88 | 70 | 1.09 | 0.00 | 70.2 | 70.0 | 65.1 | 182 | 176 | 258 | 256 | 532 |
+| ff 85 C 1.98 V low | 6.45 | 106 | 0.78 | 0.00 | 64.2 | 60.9 | 62.7 | 210 | 151 | 227 | 218 | 844 |
+| ff 85 C 1.98 V high | 6.59 | 73 | 0.98 | 0.00 | 66.3 | 70.3 | 65.7 | 215 | 198 | 262 | 257 | 862 |
+| sf -20 C 1.62 V low | 5.84 | 135 | 0.77 | 1.10 | 69.8 | 63.6 | 58.0 | 645 | 154 | 229 | 208 | 156 |
+| sf -20 C 1.62 V high | 5.66 | 94 | 1.04 | 1.79 | 70.3 | 73.4 | 61.6 | 645 | 152 | 254 | 240 | 171 |
+| sf -20 C 1.98 V low | 6.04 | 138 | 0.78 | 0.00 | 60.8 | 64.7 | 58.6 | 678 | 172 | 231 | 204 | 476 |
+| sf -20 C 1.98 V high | 5.89 | 96 | 0.95 | 0.00 | 62.9 | 73.5 | 62.3 | 680 | 167 | 257 | 236 | 491 |
+| sf 85 C 1.62 V low | 5.87 | 115 | 0.80 | 0.25 | 66.5 | 61.2 | 59.6 | 423 | 183 | 234 | 234 | 324 |
+| sf 85 C 1.62 V high | 5.83 | 81 | 1.08 | 0.41 | 67.3 | 71.3 | 62.9 | 420 | 224 | 269 | 274 | 342 |
+| sf 85 C 1.98 V low | 5.96 | 118 | 0.79 | 0.00 | 61.9 | 61.9 | 60.7 | 458 | 162 | 237 | 231 | 644 |
+| sf 85 C 1.98 V high | 5.95 | 82 | 0.98 | 0.00 | 63.9 | 71.4 | 63.9 | 459 | 210 | 272 | 272 | 662 |
+| fs -20 C 1.62 V low | 6.21 | 125 | 0.74 | 0.20 | 64.2 | 61.5 | 59.4 | 322 | 149 | 156 | 133 | 403 |
+| fs -20 C 1.62 V high | 6.10 | 85 | 1.00 | 0.22 | 65.6 | 71.5 | 62.8 | 325 | 144 | 182 | 165 | 419 |
+| fs -20 C 1.98 V low | 6.23 | 128 | 0.74 | 0.00 | 60.2 | 63.4 | 59.6 | 350 | 171 | 159 | 131 | 730 |
+| fs -20 C 1.98 V high | 6.17 | 87 | 0.94 | 0.00 | 62.4 | 72.1 | 63.1 | 356 | 161 | 185 | 163 | 746 |
+| fs 85 C 1.62 V low | 7.04 | 97 | 0.82 | 0.00 | 69.8 | 59.7 | 61.2 | 110 | 157 | 159 | 151 | 545 |
+| fs 85 C 1.62 V high | 7.23 | 66 | 1.13 | 0.00 | 71.8 | 69.0 | 64.6 | 103 | 155 | 194 | 189 | 561 |
+| fs 85 C 1.98 V low | 6.31 | 103 | 0.79 | 0.00 | 65.0 | 63.3 | 60.9 | 124 | 143 | 162 | 155 | 879 |
+| fs 85 C 1.98 V high | 6.49 | 71 | 1.00 | 0.00 | 67.3 | 70.3 | 64.4 | 130 | 191 | 197 | 194 | 896 |
+
+Every row holds at every crossing. The nominal gain spans 5.62 dB (ss, -20 C, 1.62 V, high passives, the ss_cold corner) to 7.23 dB (fs, 85 C, 1.62 V, high passives), against 5.00 to 6.86 dB before. The top end is the unit composite's short drain room at fs, 85 C, 1.62 V (doc/notes/bias-centring.md), which also gives the lowest bandwidth (65.6 MHz) and composite margin (103 mV). On commit 1da1fa5, with a 10 uA amplifier tail and the smaller multiplier, the VB loop gave 54.5 degrees at ss, -20 C, 1.98 V, low passives, under the locked 55, which is why the tail is 9 uA; the lowest is now 59.8 degrees there, and the slowest start-up 1.79 us at sf_cold.
+
+## Before the bias change
+
 The ac, noise, ripple and bias_supply benches and the block benches of the load and the buffer were run once outside CI at forty crossings: every process (tt, ss, ff, sf, fs) at -20 and 85 C, at 1.62 and 1.98 V, with the passives low and high. Each crossing was a temporary extra corner in an uncommitted copy of the limits file, run with `signoff sim` on the design of commit 4cedc0e. The whole-circuit benches ran with the drawn core extracted; the headroom bench ran on the schematic (a copy of signoff/margins.toml with the same corners), whose DC operating point the capacitance-only extraction does not move. The cell current spread is the bias_supply bench's spread of the main cell's current over a sweep of 1.62 to 1.98 V at the crossing's process and temperature, so the two supply ends give the same sweep. The mismatch run was not repeated at the crossings.
 
 | crossing | gain (dB) | bandwidth (MHz) | phase error (deg) | noise (nV/rtHz) | ripple 1 MHz (dB) | ripple 20 MHz (dB) | cell current spread (%) | composite (mV) | copy (mV) | sink (mV) | buffer (mV) | VB (mV) |

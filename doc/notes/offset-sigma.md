@@ -53,3 +53,35 @@ The kit models the res_high_po head with a mismatch of 6.3 % over the square roo
 | `signoff sim signoff/speedbalun.toml offset --samples 200 --seed 7` at commit fe4981a | core extracted | 200, another draw | 2.98 |
 
 The last two were run outside CI. The row is met at 4 mV, and the 200-sample figures lie at the 3.2 mV target. The extracted core draws each finger's mismatch apart, so its samples differ from the schematic's while their spread is the same in expectation. The composite PMOS, the PMOS mirrors, the bottom device and the flipped follower now carry about two thirds of the variance, and the next cut would have to come from them at a cost in bandwidth, phase error and start-up.
+
+## The rise to 3.51 mV and the new bias
+
+After the supply fixes the row read 3.51 mV over its 30 samples with the core extracted, against 2.73 mV before. The schematic gave 2.73 mV over the same 30 seeds and 2.82 mV over 200 samples (`signoff sim ... offset --schematic --samples 200` on the design of commit 87d5156, outside CI), and 200 extracted samples of seed 7 had given 3.03 mV, so most of the rise was the draw: a change to any netlist ahead of the core moves every later device's mismatch draw, and a 30-sample sigma has a spread of about 13 %. A per-group run on the schematic of the same design at tt (30 samples, mult = 1e6 on each group in a scratch copy) gives each group's share of the variance of 7.43 mV2:
+
+| group | sigma with its mismatch removed (mV) | share (mV2) |
+|---|---|---|
+| composite PMOS XMP | 2.51 | 1.11 |
+| composite XMN and XMP together | 2.42 | 1.58 |
+| input follower XMF | 2.57 | 0.85 |
+| input followers with their shields and sinks | 2.52 | 1.08 |
+| PMOS mirrors | 2.55 | 0.90 |
+| NMOS copy resistors | 2.58 | 0.75 |
+| PMOS mirror resistors | 2.71 | 0.08 |
+| NMOS copies | 2.60 | 0.67 |
+| buffer midpoint sink | 2.63 | 0.53 |
+| buffer follower and diode | 2.65 | 0.42 |
+| follower sink XMS | 2.65 | 0.42 |
+| bottom device, flipped follower and XMI | 2.65 | 0.38 |
+| buffer output source | 2.73 | 0 |
+| loads and common-mode loop, sb_bias | 2.72 to 2.75 | 0 |
+
+A buffer midpoint sink of 240/4 in place of 120/2 took the extracted 30-sample figure from 3.23 to 3.20 mV with the new bias, and its capacitance at MID raised the phase error at ss_cold from 2.62 to 3.07 degrees; it was not kept. With VB from the constant-transconductance loop (doc/notes/bias-centring.md) the row reads 2.45 mV over its 30 samples with the core extracted. The 200-sample run of seed 7 from `make mismatch` is in the table below.
+
+| run | netlist | samples | sigma (mV) |
+|---|---|---|---|
+| `signoff run signoff/speedbalun.toml` on the working tree before commit 1da1fa5 (R1 23 um, amplifier tail 10 uA), VB from the constant-transconductance loop | core extracted | 30, the row's seeds | 2.45 |
+| `make mismatch` (offset, seed 7) at commit f2fbbba | core extracted | 200, another draw | 3.03 |
+| `signoff run signoff/speedbalun.toml` at commit a0e51eb, the multiplier's composites doubled | core extracted | 30, the row's seeds | 2.46 |
+| `make mismatch` (offset, seed 7) at commit a0e51eb | core extracted | 200, another draw | 3.04 |
+
+The row now reads 2.46 mV against the 3.0 mV budget, while 200 samples of another draw give 3.04 mV, as they did before the bias changed. The rise in the row's figure was the draw, and the design's sigma is about 3.0 mV; a real cut needs the composite PMOS, the input followers and the PMOS mirrors, all inside the drawn core, at a cost in bandwidth and phase error.
