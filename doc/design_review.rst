@@ -214,7 +214,7 @@ Findings 25 to 28 come from a review of the supply-held converter that ran its b
    * - 27. The ac bench probed v(xdut.xcore.xmain_sb), a net of the extracted core alone.
      - Breaks the schematic-to-extracted comparison
      - sb_gm brings out SB and INL, sb_core names them main_sb and main_inl, and the layout labels them in the top cell (doc/notes/bench-probe-names.md).
-     - Every bench of signoff/speedbalun.toml run once with --schematic and once extracted at tt.
+     - Every bench of signoff/speedbalun.toml run once with --schematic and once extracted at tt, on the design of commit 2734000, before the bias change; the extracted figures matched the earlier ones but for a rounding of 2 nV in the systematic offset (doc/notes/bench-probe-names.md). Not repeated on the new bias.
    * - 28. The output common mode follows the supply: 38 to 40 mV after a 50 mV step, -5 to -8.5 dB at 1 MHz.
      - Loads the filter's common-mode rejection
      - None in this block; the figures are for the datasheet.

@@ -190,4 +190,4 @@ The gain's change over the supply and the main cell current's spread over the su
 
 The THD stretch row is not met. For the bench's 125 mV peak input at 5 MHz the transistors give -20.4 to -27.1 dBc against -40 dBc, because the composite runs near weak inversion and its transfer is exponential.
 
-Over mismatch the supply-ripple rows do not hold at tt: 19 of 30 samples give more than -60 dB at 1 MHz (worst -46.5 dB) and 1 of 30 more than -40 dB at 20 MHz (-38.9 dB), because the two cells' offset moves with the supply. One of 200 samples at sf_cold gives a phase error of 6.8 degrees (the next 2.7), with the beta multiplier that sets NB, PB, PO and PC 32 % above its nominal current. The gain's sigma not carried by the cell current is about 0.19 dB against a 0.13 dB budget. All stand in signoff/pending. Power-down and auto-reference are not built yet.
+Over mismatch the supply-ripple rows do not hold at tt: 19 of 30 samples give more than -60 dB at 1 MHz (worst -46.5 dB) and 1 of 30 more than -40 dB at 20 MHz (-38.9 dB), because the two cells' offset moves with the supply. One of 200 samples at sf_cold gives a phase error of 6.8 degrees (the next 2.7), with the beta multiplier that sets NB, PB, PO and PC 32 % above its nominal current. The gain's sigma not carried by the cell current is about 0.19 dB against a 0.13 dB budget. Over 30 samples at sf_cold, 6 start-ups take longer than 2 us (at most 2.48 us). All stand in signoff/pending. Power-down and auto-reference are not built yet.

@@ -38,6 +38,19 @@ Over the rows' 30 fixed-seed samples the main cell current's sigma over mean is 
 
 **The phase error rose to 2.6 degrees.** The main cell's S couples part of the signal onto VB through XMN, and the replica's current then cancels part of the two paths' phase difference. The multiplier's 1600 um of NMOS gate held VB still at 20 MHz. A 5 pF MIM capacitor on VB made it worse (4.4 degrees). About 5 kOhm in XRVM between VB and the multiplier's gates brought it to 1.0 to 1.3 degrees, and 0.79 to 1.04 with the multiplier doubled. 10 kOhm took the VB loop to 56.6 degrees at tt, and 30 kOhm to 45.
 
+## Start-up beyond the row
+
+The startup row takes a 10 us ramp at the nominal corners. Outside CI, on the design of commit a0e51eb (`signoff sim`, scratch copies of the startup deck for the other ramps):
+
+| case | ss_cold (us) | sf_cold (us) |
+|---|---|---|
+| 10 us ramp, the row | 1.04 | 1.79 |
+| 1 us ramp | 2.25 | 2.91 |
+| 100 us ramp | 0 | 0 |
+| 10 us ramp, 30 mismatch samples | not run | 1.33 to 2.48, 6 above 2 |
+
+Before the bias change the 1 us ramp took 2.16 and 2.29 us. After the start-up releases at about half the settled current, the amplifier slews VB the rest of the way on its 9 uA tail, a PB copy, so a sample whose beta multiplier runs low is slow. A 12 uA tail took the VB loop to 55.0 degrees at ss, -20 C, 1.98 V, low passives, so the tail was not raised. The mismatch case stands in signoff/pending.
+
 ## The drain room at fs_hot
 
 The first cut's unit still has only about 0.12 V of drain room at fs, 85 C, 1.62 V, so at fs_hot the cell current falls 11.7 % and the gain 0.73 dB from 1.62 to 1.98 V. At the other four corners the same starved unit lowers the cell current by 2.4 to 3.7 % as VDD rises, which offsets the core's PMOS copies, whose output conductance falls with VDD (0.20 to 0.49 dB of the gain's rise). Three attempts at the drain room were made in scratch copies and recorded here. Each mended fs_hot and lost a row that the first cut holds, so the first cut stays and gain_supply and cell_current_supply stand in signoff/pending.
