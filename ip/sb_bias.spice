@@ -121,7 +121,7 @@ XKI VB K2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58
 * VBR is a port of its own, so a bench can open the vb loop there
 * about 5 kohm between VB and the multiplier's gates, so their capacitance does not hold VB still at the signal frequency
 * the main cell's S couples part of the signal onto VB, and the replica's current then cancels part of the two paths' phase difference
-* without it the phase error read 2.6 degrees at ss_cold; more than about 10 kohm takes the vb loop below 55 degrees
+* without it the phase error read 2.6 degrees at ss_cold; with the multiplier at half its size, 10 kohm left the vb loop 56.6 degrees at tt and 30 kohm 45
 XRVM VBR VBM VSS sky130_fd_pr__res_high_po w=0.69 l=10
 
 * filtered supply for the follower drain shields, about 220 kohm and 7 pf, a corner near 100 khz
