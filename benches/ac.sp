@@ -3,7 +3,8 @@ ac: gain, bandwidth and phase error of the whole circuit
 .include harness.spice
 VDD VDD 0 {vdd}
 VIN INS 0 {vref} ac 1
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

@@ -3,7 +3,8 @@ bias_supply: main cell and bias currents against the supply, swept from 1.62 to 
 .include harness.spice
 VDD VDD 0 {vdd}
 VIN INS 0 {vref}
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

@@ -5,7 +5,8 @@ VDD VDD 0 pwl(0 0 2u {vdd})
 * bits of 0.5 us from 5 us on: 1011001101, with 20 ns edges on the envelope
 VENVELOPE ENVELOPE 0 pwl(0 0 5u 0 5.02u 1 5.5u 1 5.52u 0 6u 0 6.02u 1 7u 1 7.02u 0 8u 0 8.02u 1 9u 1 9.02u 0 9.5u 0 9.52u 1 10u 1)
 BIN INS 0 v = {vref} + 50m*v(envelope)*sin(2*pi*10e6*(time - 5u))
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

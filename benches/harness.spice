@@ -1,5 +1,8 @@
 * reference pins, source resistance and the filter input on each output
-VREF REF 0 {vref}
+* REF is driven unless the configuration sets reference_open; then the source sits behind 1e15 ohm and REF follows IN through sb_ref
+* ngspice's .if would serve, but with it the kit's model files no longer read their parameters
+VREF REFD 0 {vref}
+RREF REFD REF {1m + reference_open*1e15} noisy=0
 VCM VCM 0 {vcm}
 * noisy=0 so that .noise leaves out the source, as the noise row asks
 RSOURCE INS IN 1k noisy=0
@@ -12,3 +15,8 @@ RLOADN OUTN 0 20k
 IREFB 0 NREFB 200u
 XREFB1 NREFB 0 0 sky130_fd_pr__res_high_po w=5.73 l=17.44
 XREFB2 NREFB 0 0 sky130_fd_pr__res_high_po w=5.73 l=17.44
+* PD from a kit inverter on a supply of its own, so that it has real edges and its current is not the converter's
+* each bench drives the inverter's input PDIN, high for PD low
+VDRIVE DRIVE 0 {vdd}
+XPDP PD PDIN DRIVE DRIVE sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDN PD PDIN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

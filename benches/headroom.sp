@@ -4,7 +4,8 @@ headroom: operating-point margins over the input swing
 VDD VDD 0 {vdd}
 VIN SWING 0 {vref}
 VSWING INS SWING 0
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

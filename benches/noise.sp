@@ -3,7 +3,8 @@ noise: input-referred noise density at 10 MHz
 .include harness.spice
 VDD VDD 0 {vdd}
 VIN INS 0 {vref} ac 1
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

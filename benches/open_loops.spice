@@ -1,11 +1,12 @@
 * the top level's wiring with the common-mode loop (FB to VCMX), the VB loop (VBD to VBR), the
 * local loop of the VCMX follower (SHUNT to FB) and the main cell's flipped-follower loop (HM to GM) brought out
-.subckt speedbalun_open VDD VSS IN REF VCM OUTP OUTN FB VCMX VBD VBR SHUNT GM HM
-xbias VDD VSS REF NB PB NC VBD VBR PO VDDF sb_bias
-xcore VDD VSS IN REF VBD NB NC PB LP LN GM HM VDDF sb_core
-xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB SHUNT sb_load
+.subckt speedbalun_open VDD VSS IN REF VCM OUTP OUTN FB VCMX VBD VBR SHUNT GM HM PD
+xbias VDD VSS REF NB PB NC VBD VBR PO VDDF PD GM GR VDDM sb_bias
+xcore VDD VSS IN REF VBD NB NC PB LP LN GM HM VDDF GR VDDM sb_core
+xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB SHUNT PD sb_load
 xbufp VDD VSS LP OUTP NB PO sb_buf
 xbufn VDD VSS LN OUTN NB PO sb_buf
+xref IN REF VSS sb_ref
 CLP LP VSS 20f
 CLN LN VSS 20f
 COUTP OUTP VSS 15f

@@ -3,7 +3,8 @@ ripple: differential output per volt of supply ripple, REF driven, IN at dc thro
 .include harness.spice
 VDD VDD 0 {vdd} ac 1
 VIN INS 0 {vref}
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

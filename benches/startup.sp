@@ -3,7 +3,8 @@ startup: settling of the bias and of the main cell after a 10 us supply ramp
 .include harness.spice
 VDD VDD 0 pwl(0 0 10u {vdd})
 VIN INS 0 {vref}
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

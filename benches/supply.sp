@@ -3,7 +3,8 @@ supply: idle supply current after start-up
 .include harness.spice
 VDD VDD 0 pwl(0 0 2u {vdd})
 VIN INS 0 {vref}
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

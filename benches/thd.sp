@@ -3,7 +3,8 @@ thd: a 5 MHz tone sized for 0.5 Vpp of differential output
 .include harness.spice
 VDD VDD 0 pwl(0 0 2u {vdd})
 VIN INS 0 sin({vref} 125m 5meg 5u)
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

@@ -4,7 +4,8 @@ thd_sweep: a 5 MHz tone at six input amplitudes, each run from power-up as in th
 .param amplitude_mv=125
 VDD VDD 0 pwl(0 0 2u {vdd})
 VIN INS 0 sin({vref} {amplitude_mv/1000} 5meg 5u)
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

@@ -3,7 +3,8 @@ tone: a 20 MHz tone of 50 mV peak through the whole circuit from power-up
 .include harness.spice
 VDD VDD 0 pwl(0 0 2u {vdd})
 VIN INS 0 sin({vref} 50m 20meg 5u)
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN PD speedbalun
+VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1

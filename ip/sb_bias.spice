@@ -1,4 +1,4 @@
-.subckt sb_bias VDD VSS REF NB PB NC VB VBR PO VDDF
+.subckt sb_bias VDD VSS REF NB PB NC VB VBR PO VDDF PD GM GR VDDM
 
 * beta multiplier for NB, NC, PB, PO and PC; the cell current is set by the vb loop below
 * 20/1 near moderate inversion, 4x wider for the log step
@@ -29,7 +29,8 @@ XRNM NMR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=132
 
 * start-up
 * weak long pull-up, a few hundred nA, overpowered by the pull-down once G is up
-XU1 VDD VSS U1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
+* its gate on PD, so the chain draws nothing in power-down
+XU1 VDD PD U1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
 XU2 U1 VSS U2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
 XU3 U2 VSS U3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
 XU4 U3 VSS X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
@@ -128,4 +129,28 @@ XRVM VBR VBM VSS sky130_fd_pr__res_high_po w=0.69 l=10
 * it carries only gate leakage, so VDDF sits at VDD in dc
 XRVF VDD VDDF VSS sky130_fd_pr__res_high_po w=0.35 l=220
 XCVF VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* power-down, PD high: PB, PO and AP to VDD, NB, NC, VB, G, X and ZF to VSS
+* standard threshold and short, so their leakage is small and they move each line within a few ns
+XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSPB PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPO PO PDB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the amplifier's mirror too, else XAP2 leaks into VB
+XSAP AP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNB NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNC NC PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSVB VB PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSG G PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the start-up's gate, else XUI would carry PB's pull-up into G
+XSX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* both cells' flipped-follower gates, else the source's leakage holds the copies on and their cascodes, lvt at NC = 0,
+* leak about 50 uA each into the pmos mirrors at fs, 85 C
+XSGM GM PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGR GR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* header of the core's pmos mirrors, about 7 ohm at ss, -20 C, 1.62 V, so about 6 mV below VDD with their 0.8 mA
+* pulling their drains low alone left them leaking about 50 uA each at fs, 85 C
+XSM VDDM PD VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=30 ad=174 as=174 pd=1217.4 ps=1217.4
+* the shunt's gate, else XZH and the follower at REF carry current from VDD
+XSZF ZF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sb_bias

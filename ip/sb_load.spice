@@ -1,4 +1,4 @@
-.subckt sb_load VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB SHUNT
+.subckt sb_load VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB SHUNT PD
 
 * load resistors, about 0.85 kohm each, set for the gain
 XRP LP VCMX VSS sky130_fd_pr__res_high_po w=2.85 l=6.2
@@ -45,4 +45,7 @@ XMB FB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=1 nf=18 ad=52.2 as=52.2 pd
 * snubber, damps the follower's inductive output against the capacitance at FB (peak about 450 Ohm)
 XRS FB FS VSS sky130_fd_pr__res_high_po w=2.85 l=3.5
 XCS FS VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* power-down, PD high: VCMX to VSS, so LP, LN and the outputs are held low rather than left floating
+XSV VCMX PD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 .ends sb_load

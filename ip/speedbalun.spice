@@ -2,13 +2,15 @@
 .include sb_core.spice
 .include sb_load.spice
 .include sb_buf.spice
-.subckt speedbalun VDD VSS IN REF VCM OUTP OUTN
+.include sb_ref.spice
+.subckt speedbalun VDD VSS IN REF VCM OUTP OUTN PD
 
-xbias VDD VSS REF NB PB NC VB VB PO VDDF sb_bias
-xcore VDD VSS IN REF VB NB NC PB LP LN GM GM VDDF sb_core
-xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX VCMX VCMX sb_load
+xbias VDD VSS REF NB PB NC VB VB PO VDDF PD GM GR VDDM sb_bias
+xcore VDD VSS IN REF VB NB NC PB LP LN GM GM VDDF GR VDDM sb_core
+xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX VCMX VCMX PD sb_load
 xbufp VDD VSS LP OUTP NB PO sb_buf
 xbufn VDD VSS LN OUTN NB PO sb_buf
+xref IN REF VSS sb_ref
 
 * wire estimates, about 0.1 fF per um
 CLP LP VSS 20f

@@ -25,7 +25,7 @@ set sizes {
 set devices {}
 proc add {name size nets} { dict set ::devices $name [list $size $nets] }
 # the main cell's flipped follower drains into HM, joined to GM at the level above
-foreach {cell in g h} {main IN GM HM replica REFS g_replica g_replica} {
+foreach {cell in g h} {main IN GM HM replica REFS GR GR} {
     add follower_$cell follower [list d_$cell $in ${cell}_inl ${cell}_inl]
     add shield_$cell shield [list VDD VDDF d_$cell VSS]
     add sink_$cell sink [list ${cell}_inl NB VSS VSS]
@@ -39,14 +39,14 @@ foreach {cell in g h} {main IN GM HM replica REFS g_replica g_replica} {
     add compensation_$cell compensation [list $g VSS]
 }
 add inputres_replica inputres [list REFS REF]
-foreach {side g drain} {lp GM LP pm GM pgm ln g_replica LN pr g_replica pgr} {
+foreach {side g drain} {lp GM LP pm GM pgm ln GR LN pr GR pgr} {
     add copy_$side copy [list c_$side $g s_$side VSS]
     add cascode_$side cascode [list $drain NC c_$side VSS]
     add copyres_$side copyres [list s_$side VSS]
 }
 foreach {name drain gate} {diode_main pgm pgm mirror_ln LN pgm diode_replica pgr pgr mirror_lp LP pgr} {
     add $name mirror [list $drain $gate m_$name VDD]
-    add res_$name mirrorres [list VDD m_$name]
+    add res_$name mirrorres [list VDDM m_$name]
 }
 
 # rows from the bottom in two stacks, left and right of the trunk channel; the composite's rows open both stacks
@@ -77,7 +77,7 @@ set stacks {
          {bottomres_main_a bottomres_replica_a bottomres_replica_b bottomres_main_b}}
     }
 }
-set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM VDDF}
+set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM VDDF GR VDDM}
 # inner nets labelled, not made ports, under the names they have in the schematic, so that a bench probes them in both views
 set probes {main_sb main_inl replica_sb replica_inl}
 

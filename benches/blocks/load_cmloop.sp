@@ -20,7 +20,7 @@ Cln LN 0 0.3p
 Vprobe FB VCMX dc 0 ac 1
 Iprobe 0 FB dc 0 ac 0
 
-xload VDD 0 LP LN OUTP OUTN VCM NB PB VCMX FB FB sb_load
+xload VDD 0 LP LN OUTP OUTN VCM NB PB VCMX FB FB 0 sb_load
 xbufp VDD 0 LP OUTP NB PO sb_buf
 xbufn VDD 0 LN OUTN NB PO sb_buf
 Cop OUTP 0 0.5p

@@ -22,7 +22,7 @@ Cln LN 0 0.3p
 Vfb FB VCMX 0
 Icm 0 VCMX dc 0 ac 1
 
-xload VDDL 0 LP LN OUTP OUTN VCM NB PB VCMX FB FB sb_load
+xload VDDL 0 LP LN OUTP OUTN VCM NB PB VCMX FB FB 0 sb_load
 xbufp VDDB 0 LP OUTP NB PO sb_buf
 xbufn VDDB 0 LN OUTN NB PO sb_buf
 Cop OUTP 0 0.5p

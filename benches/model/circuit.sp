@@ -16,7 +16,7 @@ RLOADN OUTN 0 20k
 IREFB 0 NREFB 200u
 XREFB1 NREFB 0 0 sky130_fd_pr__res_high_po w=5.73 l=17.44
 XREFB2 NREFB 0 0 sky130_fd_pr__res_high_po w=5.73 l=17.44
-XDUT VDD 0 IN REF VCM OUTP OUTN speedbalun
+XDUT VDD 0 IN REF VCM OUTP OUTN 0 speedbalun
 
 .control
 set num_threads=1

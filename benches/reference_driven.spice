@@ -1,0 +1,2 @@
+* REF driven by the harness
+.param reference_open = 0
