@@ -34,16 +34,16 @@ signoff: setup layout
 
 test: pytest signoff
 
-# too long for CI: the model's burst SNR against input level at every corner, from its block benches
+# too long for CI: the model with its offset groups at every corner, and its burst SNR against input level, from its block benches
 records: setup layout
-	signoff sim signoff/speedbalun.toml model --corner $(CURVE_CORNERS) -j 2 --out build/records/model
+	signoff sim doc/curves/curves.toml model_offset --corner $(CURVE_CORNERS) -j 2 --out build/records/model
 	for corner in $(CORNERS); do \
-	  $(PYTHON) -m model snr build/records/model/spec/model/$$corner/model.json --output build/records/snr_$$corner.csv || exit 1; \
+	  $(PYTHON) -m model snr build/records/model/spec/model_offset/$$corner/model.json --output build/records/snr_$$corner.csv || exit 1; \
 	done
 
 # the datasheet's curves into doc/plots, two simulations at once; the SNR plot reads the records
 curves: setup layout records
-	signoff sim signoff/speedbalun.toml ac noise startup window --corner $(CURVE_CORNERS) -j 2 --out $(CURVES)/corners
+	signoff sim doc/curves/curves.toml ac noise startup window --corner $(CURVE_CORNERS) -j 2 --out $(CURVES)/corners
 	signoff sim signoff/speedbalun.toml offset --corner tt --samples 30 -j 2 --out $(CURVES)/offset
 	signoff sim doc/curves/curves.toml thd_sweep --corner tt -j 2 --out $(CURVES)/thd
 	$(PYTHON) doc/plots.py --runs $(CURVES)/corners/spec --offset $(CURVES)/offset/spec --thd $(CURVES)/thd/spec --corners $(CURVE_CORNERS)

@@ -9,6 +9,13 @@ VPDIN PDIN 0 {vdd}
 
 .control
 set num_threads=1
+* the sweep stands for the IF signal, which an undriven REF does not follow: REF is held where its low-pass
+* puts it at the operating point, IN's dc level, and is left alone when driven
+op
+let held = v(ref)
+alter vref dc = $&held
+alter @rref[resistance] = 1m
+destroy all
 save v(vdd) v(outp) v(outn) v(vcm) v(xdut.vb)
 + v(xdut.xcore.main_inl) v(xdut.xcore.xmain.s) v(xdut.xcore.xmain.b) v(xdut.xcore.xreplica.s) v(xdut.xcore.xreplica.b)
 + v(xdut.lp) v(xdut.ln) v(xdut.xcore.mlp) v(xdut.xcore.rln) v(xdut.xcore.slp) v(xdut.xcore.sln) v(xdut.xcore.smc) v(xdut.xcore.src)

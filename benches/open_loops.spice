@@ -1,8 +1,8 @@
 * the top level's wiring with the common-mode loop (FB to VCMX), the VB loop (VBD to VBR), the
 * local loop of the VCMX follower (SHUNT to FB) and the main cell's flipped-follower loop (HM to GM) brought out
 .subckt speedbalun_open VDD VSS IN REF VCM OUTP OUTN FB VCMX VBD VBR SHUNT GM HM PD
-xbias VDD VSS REF NB PB NC VBD VBR PO VDDF PD GM GR VDDM sb_bias
-xcore VDD VSS IN REF VBD NB NC PB LP LN GM HM VDDF GR VDDM sb_core
+xbias VDD VSS REF NB PB NC VBD VBR PO VDDF PD VDDM sb_bias
+xcore VDD VSS IN REF VBD NB NC PB LP LN GM HM VDDF VDDM sb_core
 xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB SHUNT PD sb_load
 xbufp VDD VSS LP OUTP NB PO sb_buf
 xbufn VDD VSS LN OUTN NB PO sb_buf
@@ -16,4 +16,5 @@ CVB VBD VSS 30f
 CNB NB VSS 40f
 CPB PB VSS 40f
 CNC NC VSS 30f
+CVDDM VDDM VSS 30f
 .ends speedbalun_open

@@ -1,4 +1,4 @@
-.subckt sb_bias VDD VSS REF NB PB NC VB VBR PO VDDF PD GM GR VDDM
+.subckt sb_bias VDD VSS REF NB PB NC VB VBR PO VDDF PD VDDM
 
 * beta multiplier for NB, NC, PB, PO and PC; the cell current is set by the vb loop below
 * 20/1 near moderate inversion, 4x wider for the log step
@@ -40,6 +40,8 @@ XUI PB X G VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XUP PC X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the nmos cascode line pulled up too, else XM2C stays off and the multiplier waits for PB
 XUN VDD X NM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PB pulled down too: power-down leaves it at VDD, and XUI alone took about 1.5 us to bring it down at sf_cold
+XUK PB X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nb diode, 2 uA/um at l = 1
 * 5 % wider than the reference: the copies ran that much above it by channel-length modulation before they were cascoded, and the gain is centred on it
@@ -117,7 +119,8 @@ XKU4 KU3 VSS K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd
 XK2 K2 K1 KE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * no injection before NB is up, else VB runs ahead of Z and the cells overshoot
 XKE KE NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKI VB K2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 um, because VB leaves power-down from VSS or below; at 1 um the wake took 2.1 us at sf_cold
+XKI VB K2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBR is a port of its own, so a bench can open the vb loop there
 * about 5 kohm between VB and the multiplier's gates, so their capacitance does not hold VB still at the signal frequency
@@ -130,7 +133,7 @@ XRVM VBR VBM VSS sky130_fd_pr__res_high_po w=0.69 l=10
 XRVF VDD VDDF VSS sky130_fd_pr__res_high_po w=0.35 l=220
 XCVF VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
-* power-down, PD high: PB, PO and AP to VDD, NB, NC, VB, G, X and ZF to VSS
+* power-down, PD high: PB, PO and AP to VDD, NB, NC, VB, G, X, ZF and Z to VSS
 * standard threshold and short, so their leakage is small and they move each line within a few ns
 XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -144,13 +147,12 @@ XSVB VB PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XSG G PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the start-up's gate, else XUI would carry PB's pull-up into G
 XSX X PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* both cells' flipped-follower gates, else the source's leakage holds the copies on and their cascodes, lvt at NC = 0,
-* leak about 50 uA each into the pmos mirrors at fs, 85 C
-XSGM GM PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSGR GR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * header of the core's pmos mirrors, about 7 ohm at ss, -20 C, 1.62 V, so about 6 mV below VDD with their 0.8 mA
 * pulling their drains low alone left them leaking about 50 uA each at fs, 85 C
-XSM VDDM PD VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=30 ad=174 as=174 pd=1217.4 ps=1217.4
+* high threshold, because its gate is the pin: a standard one passed about 10 uA at fs, 85 C with PD at 1.8 V on 1.98 V
+XSM VDDM PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=700 l=0.15 nf=35 ad=203 as=203 pd=1420.3 ps=1420.3
 * the shunt's gate, else XZH and the follower at REF carry current from VDD
 XSZF ZF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Z too, else it floats up to 1.5 V, and its fall on waking drags VB below VSS through the replicas' gates
+XSZ Z PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sb_bias

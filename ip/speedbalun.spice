@@ -5,8 +5,8 @@
 .include sb_ref.spice
 .subckt speedbalun VDD VSS IN REF VCM OUTP OUTN PD
 
-xbias VDD VSS REF NB PB NC VB VB PO VDDF PD GM GR VDDM sb_bias
-xcore VDD VSS IN REF VB NB NC PB LP LN GM GM VDDF GR VDDM sb_core
+xbias VDD VSS REF NB PB NC VB VB PO VDDF PD VDDM sb_bias
+xcore VDD VSS IN REF VB NB NC PB LP LN GM GM VDDF VDDM sb_core
 xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX VCMX VCMX PD sb_load
 xbufp VDD VSS LP OUTP NB PO sb_buf
 xbufn VDD VSS LN OUTN NB PO sb_buf
@@ -23,4 +23,6 @@ CNB NB VSS 40f
 CPB PB VSS 40f
 CPO PO VSS 20f
 CNC NC VSS 30f
+* the mirrors' supply from the header
+CVDDM VDDM VSS 30f
 .ends speedbalun

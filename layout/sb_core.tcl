@@ -25,7 +25,7 @@ set sizes {
 set devices {}
 proc add {name size nets} { dict set ::devices $name [list $size $nets] }
 # the main cell's flipped follower drains into HM, joined to GM at the level above
-foreach {cell in g h} {main IN GM HM replica REFS GR GR} {
+foreach {cell in g h} {main IN GM HM replica REFS g_replica g_replica} {
     add follower_$cell follower [list d_$cell $in ${cell}_inl ${cell}_inl]
     add shield_$cell shield [list VDD VDDF d_$cell VSS]
     add sink_$cell sink [list ${cell}_inl NB VSS VSS]
@@ -39,7 +39,7 @@ foreach {cell in g h} {main IN GM HM replica REFS GR GR} {
     add compensation_$cell compensation [list $g VSS]
 }
 add inputres_replica inputres [list REFS REF]
-foreach {side g drain} {lp GM LP pm GM pgm ln GR LN pr GR pgr} {
+foreach {side g drain} {lp GM LP pm GM pgm ln g_replica LN pr g_replica pgr} {
     add copy_$side copy [list c_$side $g s_$side VSS]
     add cascode_$side cascode [list $drain NC c_$side VSS]
     add copyres_$side copyres [list s_$side VSS]
@@ -77,7 +77,7 @@ set stacks {
          {bottomres_main_a bottomres_replica_a bottomres_replica_b bottomres_main_b}}
     }
 }
-set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM VDDF GR VDDM}
+set ports {VDD VSS IN REF VB NB NC PB LP LN GM HM VDDF VDDM}
 # inner nets labelled, not made ports, under the names they have in the schematic, so that a bench probes them in both views
 set probes {main_sb main_inl replica_sb replica_inl}
 

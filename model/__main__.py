@@ -53,8 +53,9 @@ def circuit_figures(reference):
 def bench(arguments):
     folder = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
-    blocks = Bench(folder / "blocks", environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), ROOT / "ip" / "speedbalun.spice")
-    values = parameters(blocks, corner)
+    blocks = Bench(folder / "blocks", environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), ROOT / "ip" / "speedbalun.spice",
+                   reference_open=arguments.reference == "open", offset=arguments.offset)
+    values = parameters(blocks, corner, float(environment("SIGNOFF_TEMP")))
     save(values, folder / "model.json")
     model = Model(values)
     circuit_gain, circuit_phase, circuit_noise = circuit_figures(blocks.circuit())
@@ -74,7 +75,6 @@ def bench(arguments):
         "circuit_phase_err_deg": circuit_phase,
         "model_imb_db": abs(model.imbalance()),
         "model_bw_mhz": model.bandwidth() / 1e6,
-        "model_offset_sigma_mv": 1e3 * model.offset_sigma(),
         "a_in": product["a_in"],
         "gm_ms": 1e3 * product["gm"],
         "r_l_ohm": product["r_l"],
@@ -83,14 +83,22 @@ def bench(arguments):
         "bias_noise_nv": 1e9 * terms["bias"],
         "load_noise_nv": 1e9 * terms["load"],
         "buffer_noise_nv": 1e9 * terms["buffers"],
+        "reference_noise_nv": 1e9 * float(terms["reference"]),
+        "reference_kohm": 1e-3 * values.reference_resistance,
+        "reference_pf": 1e12 * values.reference_capacitance,
         "snr_db": result.snr_db,
     }
+    if arguments.offset:
+        figures["model_offset_sigma_mv"] = 1e3 * model.offset_sigma()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"burst: {BURST_LEVEL * 1e6:g} uV peak, {BURST_BANDWIDTH / 1e6:g} MHz about {burst.CARRIER / 1e6:g} MHz, seed {result.seed}")
-    print("offset groups (mV at the output, largest first):")
-    for label, value in offsets[:12]:
-        print(f"  {1e3 * value:.3f}  {label}")
+    if arguments.offset:
+        print("offset groups (mV at the output, largest first):")
+        for label, value in offsets[:12]:
+            print(f"  {1e3 * value:.3f}  {label}")
+    else:
+        print("offset not asked for: the block benches ran without their sensitivity analyses")
 
 
 def snr(arguments):
@@ -107,7 +115,9 @@ def snr(arguments):
 def parser():
     result = argparse.ArgumentParser(prog="python3 -m model", description="the speedbalun model from block benches")
     commands = result.add_subparsers(dest="command", required=True)
-    commands.add_parser("bench", help="block benches at one corner under signoff, the model against the whole circuit")
+    run = commands.add_parser("bench", help="block benches at one corner under signoff, the model against the whole circuit")
+    run.add_argument("--reference", choices=["driven", "open"], default="driven", help="REF driven, or left open to follow IN through sb_ref")
+    run.add_argument("--no-offset", dest="offset", action="store_false", help="leave out the offset's sensitivity analyses")
     sweep = commands.add_parser("snr", help="burst SNR against input level from saved parameters")
     sweep.add_argument("parameters", help="model.json of a model bench run")
     sweep.add_argument("--output", required=True, help="CSV file of level_v and snr_db")

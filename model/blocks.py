@@ -173,7 +173,9 @@ def sigma_shares(sources, values, constants, where):
 class Bench:
     """the block benches of one corner, in one run folder"""
 
-    def __init__(self, folder, header, cells, top):
+    def __init__(self, folder, header, cells, top, reference_open=False, offset=True):
+        self.reference_open = reference_open
+        self.offset = offset
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         for path in (Path(header), Path(cells), Path(top)):
@@ -206,7 +208,8 @@ class Bench:
     def core(self, level):
         cells, sources = netlist.with_sources(self.cells, {"sb_core": "xcore", "sb_bias": "xbias"})
         (self.folder / "core_cells.spice").write_text(cells)
-        text = self.deck("core", {"LEVEL": f"{level:.6g}", "SENSITIVITY": sensitivity(sources, "i(vlp) - i(vln)")})
+        lines = sensitivity(sources, "i(vlp) - i(vln)") if self.offset else "* offset not asked for"
+        text = self.deck("core", {"LEVEL": f"{level:.6g}", "SENSITIVITY": lines})
         values = run(self.folder, "core", text.replace("cells.spice", "core_cells.spice"))
         inoise, onoise, lp_dc, ln_dc = need(values, ["core_inoise", "core_onoise", "lp_dc_ua", "ln_dc_ua"], "the core bench")
         paths = table(self.folder / "core_paths.txt", ["lp", "ln", "inl", "in"])
@@ -219,13 +222,14 @@ class Bench:
             "onoise": onoise,
             "noise": shares,
             "dc": (lp_dc * 1e-6, ln_dc * 1e-6),
-            "offset": sigma_shares(sources, values, self.constants, "the core bench"),
+            "offset": sigma_shares(sources, values, self.constants, "the core bench") if self.offset else [],
         }
 
     def buffer(self, level):
         cells, sources = netlist.with_sources(self.cells, {"sb_buf": "xbuf"})
         (self.folder / "buffer_cells.spice").write_text(cells)
-        text = self.deck("buffer", {"LEVEL": f"{level:.6g}", "SENSITIVITY": sensitivity(sources, "v(out)")})
+        lines = sensitivity(sources, "v(out)") if self.offset else "* offset not asked for"
+        text = self.deck("buffer", {"LEVEL": f"{level:.6g}", "SENSITIVITY": lines})
         values = run(self.folder, "buffer", text.replace("cells.spice", "buffer_cells.spice"))
         inoise, onoise = need(values, ["buffer_inoise", "buffer_onoise"], "the buffer bench")
         shares = noise_shares(self.folder / "buffer_noise.txt", onoise)
@@ -233,11 +237,17 @@ class Bench:
             "inoise": inoise,
             "onoise": onoise,
             "noise": shares,
-            "offset": sigma_shares(sources, values, self.constants, "the buffer bench"),
+            "offset": sigma_shares(sources, values, self.constants, "the buffer bench") if self.offset else [],
         }
 
+    def reference(self):
+        values = run(self.folder, "reference", self.deck("reference", {}))
+        resistance, time = need(values, ["reference_ohm", "reference_time"], "the reference bench")
+        return {"resistance": resistance, "capacitance": time / resistance}
+
     def circuit(self):
-        values = run(self.folder, "circuit", self.deck("circuit", {}))
+        # REF behind 1e15 ohm when open, as in the harness
+        values = run(self.folder, "circuit", self.deck("circuit", {"REFERENCE": "1e15" if self.reference_open else "1m"}))
         (inoise,) = need(values, ["circuit_inoise"], "the whole-circuit bench")
         paths = table(self.folder / "circuit_paths.txt", ["outp", "outn", "ins"])
         return {"inoise": inoise, "paths": paths}
@@ -252,7 +262,8 @@ def resistor_geometry(cells, cell, node):
     raise BlockError(f"{cell} has no resistor at {node}")
 
 
-def parameters(bench, corner):
+def parameters(bench, corner, temperature=27.0):
+    reference = bench.reference()
     load = bench.load()
     core = bench.core(load["level"])
     buffer = bench.buffer(load["level"])
@@ -295,8 +306,10 @@ def parameters(bench, corner):
     buffer_noise = buffer["inoise"] * share(buffer, "xbuf")
 
     # offset
-    resistor = resistor_geometry(bench.cells, "sb_load", "lp")
-    load_offset = math.hypot(*core["dc"]) * resistor_spread(bench.constants, resistor, load["head"], load["body"])
+    load_offset = 0.0
+    if bench.offset:
+        resistor = resistor_geometry(bench.cells, "sb_load", "lp")
+        load_offset = math.hypot(*core["dc"]) * resistor_spread(bench.constants, resistor, load["head"], load["body"])
 
     return Parameters(
         corner=corner,
@@ -315,4 +328,8 @@ def parameters(bench, corner):
         core_offset=[(f"{source.block} {source.label}", sigma) for source, sigma in core["offset"]],
         buffer_offset=[(f"{source.block} {source.label}", sigma) for source, sigma in buffer["offset"]],
         load_offset=load_offset,
+        reference_resistance=reference["resistance"],
+        reference_capacitance=reference["capacitance"],
+        reference_open=bench.reference_open,
+        kelvin=273.15 + temperature,
     )

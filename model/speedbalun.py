@@ -9,6 +9,9 @@ from model.errors import BlockError
 SPOT = 10e6
 PHASE_FREQUENCY = 20e6
 GAIN_FREQUENCY = 1e6
+# the specification's source resistance at IN
+SOURCE_RESISTANCE = 1e3
+BOLTZMANN = 1.380649e-23
 
 
 @dataclass
@@ -79,6 +82,11 @@ class Parameters:
     core_offset: list = field(default_factory=list)
     buffer_offset: list = field(default_factory=list)
     load_offset: float = 0.0
+    # the auto-reference low-pass from IN to REF; REF open or driven
+    reference_resistance: float = math.inf
+    reference_capacitance: float = 0.0
+    reference_open: bool = False
+    kelvin: float = 300.15
 
 
 class Model:
@@ -86,11 +94,36 @@ class Model:
         self.parameters = parameters
         self.corner = parameters.corner
 
-    # paths
-    def transconductance(self, frequency):
-        """differential current (i_P - i_N) / 2 into the load per volt at IN"""
+    # inputs
+    def inputs(self, frequency):
+        """IN and REF per volt of the source: the low-pass R, C from IN to REF behind the source's Rs
+
+        driven REF: IN = R / (Rs + R), REF = 0; open REF: IN = (R + Zc) / (Rs + R + Zc), REF = Zc / (Rs + R + Zc)
+        """
         p = self.parameters
-        return (p.main_path(frequency) - p.mirrored_path(frequency)) / 2
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        r = p.reference_resistance
+        if math.isinf(r):
+            return np.ones_like(s), np.zeros_like(s)
+        if not p.reference_open:
+            return np.ones_like(s) * r / (SOURCE_RESISTANCE + r), np.zeros_like(s)
+        # at dc the open REF sits at IN's level: y = 1 / Zc = 0 gives IN = REF = 1
+        y = s * p.reference_capacitance
+        total = (SOURCE_RESISTANCE + r) * y + 1
+        return ((r * y + 1) / total, 1 / total)
+
+    # paths
+    def currents(self, frequency):
+        """currents into LP and LN per volt of the source; the replica's paths are the main cell's, outputs swapped"""
+        p = self.parameters
+        main, mirrored = p.main_path(frequency), p.mirrored_path(frequency)
+        vin, vref = self.inputs(frequency)
+        return main * vin + mirrored * vref, mirrored * vin + main * vref
+
+    def transconductance(self, frequency):
+        """differential current (i_P - i_N) / 2 into the load per volt of the source"""
+        positive, negative = self.currents(frequency)
+        return (positive - negative) / 2
 
     def load(self, frequency):
         """differential impedance at LP, LN: two loads with the buffers and wires, against the core's output"""
@@ -124,13 +157,12 @@ class Model:
     # balance
     def phase_error(self, frequency=PHASE_FREQUENCY):
         """degrees from opposite phase between the outputs, which follow the two paths"""
-        p = self.parameters
-        ratio = p.main_path(frequency) / -p.mirrored_path(frequency)
-        return math.degrees(np.angle(ratio))
+        positive, negative = self.currents(frequency)
+        return math.degrees(np.angle(positive / -negative))
 
     def imbalance(self, frequency=PHASE_FREQUENCY):
-        p = self.parameters
-        return 20 * math.log10(abs(p.main_path(frequency) / p.mirrored_path(frequency)))
+        positive, negative = self.currents(frequency)
+        return 20 * math.log10(abs(positive / negative))
 
     # noise
     def noise_terms(self, frequency=SPOT):
@@ -143,7 +175,23 @@ class Model:
             "bias": p.bias_noise,
             "load": p.load_noise / transconductance,
             "buffers": math.sqrt(2) * p.buffer_noise / node,
+            "reference": self.reference_noise(frequency),
         }
+
+    def reference_noise(self, frequency=SPOT):
+        """the low-pass resistor's density at the input: its 4kTR in series, seen as IN - REF per volt of the source
+
+        driven REF: Rs / (Rs + R); open REF: |Rs + Zc| / |Rs + R + Zc|
+        """
+        p = self.parameters
+        r = p.reference_resistance
+        if math.isinf(r):
+            return 0.0
+        density = math.sqrt(4 * BOLTZMANN * p.kelvin * r)
+        if not p.reference_open:
+            return density * SOURCE_RESISTANCE / (SOURCE_RESISTANCE + r)
+        y = 2j * np.pi * np.asarray(frequency, dtype=float) * p.reference_capacitance
+        return density * np.abs(SOURCE_RESISTANCE * y + 1) / np.abs((SOURCE_RESISTANCE + r) * y + 1)
 
     def noise_in(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
@@ -154,11 +202,11 @@ class Model:
     def offset_terms(self):
         """output sigma of each device group, V"""
         p = self.parameters
-        gain = abs(self.gain(0.0))
-        differential = abs(p.main_path(0.0) - p.mirrored_path(0.0))
+        # a differential current into the loads reaches the outputs through the loads and buffers alone
+        scale = abs(self.load(0.0) * p.buffer(0.0)) / 2
         terms = {}
         for label, current in p.core_offset:
-            terms[label] = terms.get(label, 0.0) + (gain * current / differential) ** 2
+            terms[label] = terms.get(label, 0.0) + (scale * current) ** 2
         for label, voltage in p.buffer_offset:
             terms[label] = terms.get(label, 0.0) + 2 * voltage**2
         terms["sb_load loads"] = p.load_offset**2

@@ -201,3 +201,26 @@ def test_bench_outside_signoff_fails():
     result = subprocess.run([sys.executable, "-m", "model", "bench"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 1
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_open_reference_is_a_high_pass():
+    resistance, capacitance = 1e6, 16e-12
+    driven = Model(parameters(reference_resistance=resistance, reference_capacitance=capacitance))
+    opened = Model(parameters(reference_resistance=resistance, reference_capacitance=capacitance, reference_open=True))
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    assert abs(opened.gain(1.0)) < 1e-3 * abs(driven.gain(1.0))
+    assert abs(opened.gain(corner * 1.001)) == pytest.approx(abs(driven.gain(corner)) / math.sqrt(2), rel=2e-3)
+    assert abs(opened.gain(2e6)) == pytest.approx(abs(driven.gain(2e6)), rel=1e-3)
+    # matched paths: REF moves both outputs alike, so the split stays opposite
+    assert abs(opened.phase_error(2e6)) < 1e-9
+
+
+def test_reference_resistor_noise_at_the_input():
+    resistance, capacitance = 1e6, 16e-12
+    density = math.sqrt(4 * 1.380649e-23 * 300.15 * resistance)
+    driven = Model(parameters(reference_resistance=resistance, reference_capacitance=capacitance))
+    assert driven.reference_noise() == pytest.approx(density * 1e3 / (1e3 + resistance), rel=1e-9)
+    opened = Model(parameters(reference_resistance=resistance, reference_capacitance=capacitance, reference_open=True))
+    zc = 1 / (2j * math.pi * 10e6 * capacitance)
+    assert opened.reference_noise() == pytest.approx(density * abs(1e3 + zc) / abs(1e3 + resistance + zc), rel=1e-9)
+    assert opened.noise_terms()["reference"] == opened.reference_noise()

@@ -30,7 +30,7 @@ Vlp LP 0 0.9
 Vln LN 0 0.9
 
 * the main cell's flipped-follower loop closed as at the top level
-XDUT VDDC 0 IN REF VB NB NC PB LP LN GM GM VDDC GR VDDC sb_core
+XDUT VDDC 0 IN REF VB NB NC PB LP LN GM GM VDDC VDDC sb_core
 
 .control
 set num_threads=1

@@ -4,7 +4,9 @@ model reference: the whole circuit's gain, phase error and input noise
 .include top.spice
 
 VDD VDD 0 {vdd}
-VREF REF 0 {vref}
+* REF driven, or behind 1e15 ohm and then following IN through sb_ref
+VREF REFD 0 {vref}
+RREF REFD REF @REFERENCE@ noisy=0
 VCM VCM 0 {vcm}
 VIN INS 0 {vref} ac 1
 * noisy=0 so that .noise leaves out the source, as the noise row asks

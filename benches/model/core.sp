@@ -6,8 +6,8 @@ VDD VDD 0 {vdd}
 VREF REF 0 {vref}
 VIN INS 0 {vref} ac 1
 RSOURCE INS IN 1k noisy=0
-XBIAS VDD 0 REF NB PB NC VB VB PO VDDF 0 GM GR VDDM sb_bias
-XCORE VDD 0 IN REF VB NB NC PB LP LN GM GM VDDF GR VDDM sb_core
+XBIAS VDD 0 REF NB PB NC VB VB PO VDDF 0 VDDM sb_bias
+XCORE VDD 0 IN REF VB NB NC PB LP LN GM GM VDDF VDDM sb_core
 
 * wire estimates of the top level
 CVB VB 0 30f

@@ -24,6 +24,8 @@ The window bench, benches/window.sp, is in signoff/speedbalun.toml with no row. 
 
 The THD sweep, benches/thd_sweep.sp, repeats the thd bench from power-up at 25, 50, 75, 100, 125 and 150 mV peak and writes one raw file each. Its configuration, doc/curves/curves.toml, includes signoff/speedbalun.toml, so that the netlist is the sign-off's, and adds the sweep, whose post script `python3 -m measure thd --sweep ...` names each figure with its amplitude. It takes about 5 minutes at one corner and is not part of the sign-off.
 
+The power-down bench, benches/power_down.sp, writes the wake from 0 to 6 us into wake.dat (PD, the main cell's current, the differential output and the supply current, PD falling at 1 us), for a curve not drawn yet. The same configuration holds the two mode changes of power-down, benches/power_down_ramp.sp (PD toggled during the supply ramp) and benches/power_down_held.sp (PD high through the ramp, then released), which were run once and are recorded in the note Power-down, section Mode changes; they draw no curve.
+
 ## Run
 
 The plots in doc/plots/ were made by `make curves` at commit c311f19 on 2026-12-25 (the design of commit 4cedc0e): `make records` at all five corners, ac, noise, startup and window at all five corners, 30 mismatch samples at tt for offset, and the THD sweep at tt. Every plot was drawn and the target exited 0. Every row's figure in that run equals the datasheet's table of figures, and the offset sigma of the 30 samples is 3.51 mV.

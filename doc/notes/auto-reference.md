@@ -1,0 +1,89 @@
+# Auto-reference
+
+sb_ref is a low-pass from IN to REF: a res_high_po 0.35 by 1100 um from IN to REF and a MIM capacitor 90 by 90 um from REF to VSS. When the REF pin is left undriven, REF follows IN's DC level, so the mixer's DC offset no longer moves the gain. When REF is driven, the resistor only loads IN. The model bench reads the pair at each corner:
+
+| | tt | ss_cold | ff_cold | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| resistance (kOhm) | 1095 | 1181 | 1263 | 965 | 1221 |
+| capacitance (pF) | 16.3 | 18.2 | 18.2 | 14.5 | 18.2 |
+| corner (kHz) | 8.9 | 7.4 | 6.9 | 11.4 | 7.2 |
+
+## Configuration
+
+The mode's rows stand in signoff/autoref.toml, on the drawn core extracted, and its margin rows in signoff/autoref_margins.toml, on the schematic. The margins bench reads devices inside the core, which the extraction renumbers, so those rows cannot share the first configuration. Both include benches/reference_open.spice, which puts the harness's REF source behind 1e15 Ohm, and both carry the five locked corners unchanged.
+
+Each row of the specification and each margin row is copied with its limit, figure and samples, and with `at = {vref = [0.88, 0.9, 0.92]}`. The harness drives IN from vref, so the row is judged at three DC levels of IN at each corner, and `at` takes the place of the corner's vref in the deck. The two supply-ripple rows are copied the same way. The imbalance row reads the tone bench's post, which prints the imbalance from the same window, so the tone transient runs once.
+
+The headroom bench sweeps IN over the input's 50 mV peak at DC. An undriven REF follows such a sweep, which made it a common-mode sweep: the first run read 111 mV of VB headroom at sf_cold and 99.6 mV of composite margin at fs_hot. The sweep stands for the IF signal, which the low-pass does not follow, so the bench now holds REF where the operating point puts it and then sweeps. With REF driven, nothing changes: signoff/margins.toml gives the same figures as before.
+
+The mode's own rows are these:
+
+| row | bench | limit | what it judges |
+|---|---|---|---|
+| reference_step | reference_step | at most 100 us | the differential output within 2 mV of its settled value after each 20 mV step of IN from 0.88 to 0.92 V and back, REF undriven |
+| reference_if_gain | reference_if | at most 0.1 dB | the gain of a 2 MHz IF with REF undriven against REF driven at the same IN level, from one deck |
+| reference_if_phase | reference_if | at most 0.5 deg | the differential output's phase, as above |
+| wake | power_down | at most 100 us | the power-down deck's wake figure with REF undriven |
+| reference_load_gain | reference_load | at most 0.05 dB | in signoff/speedbalun.toml, REF driven: the gain at 1 MHz against the same circuit with sb_ref's resistor body opened and its poly capacitance at IN removed |
+| reference_load_noise | reference_load | at most 0.2 nV/rtHz | as above, for the input noise at 10 MHz; the bench prints no figure unless the resistor makes noise in .noise |
+
+## Results
+
+The rows of signoff/autoref.toml come from `signoff run signoff/autoref.toml -j 3` on 2026-12-25, on commit 04bc577 with the power-down work not yet committed in the tree. Each cell gives IN at 0.88, 0.90 and 0.92 V.
+
+| row | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| gain (dB) | 4.5 to 7.5 | 5.91 / 6.05 / 6.19 | 5.49 / 5.60 / 5.71 | 6.23 / 6.38 / 6.52 | 6.06 / 6.30 / 6.51 | 5.56 / 5.65 / 5.74 |
+| bandwidth (MHz) | at least 50 | 99.6 / 99.8 / 100 | 92.0 / 92.1 / 92.2 | 86.3 / 86.5 / 86.7 | 100 / 101 / 102 | 92.6 / 92.7 / 92.9 |
+| phase_error (deg) | at most 3 | 0.92 / 0.96 / 1.00 | 1.00 / 1.07 / 1.12 | 0.94 / 0.97 / 0.99 | 0.72 / 0.81 / 0.88 | 1.04 / 1.07 / 1.10 |
+| noise (nV/rtHz) | at most 15 | 11.1 / 11.0 / 10.9 | 10.7 / 10.6 / 10.5 | 10.3 / 10.2 / 10.1 | 11.8 / 11.6 / 11.4 | 10.7 / 10.6 / 10.5 |
+| offset (mV) | at most 3 | 146 / 158 / 170 | 116 / 126 / 136 | 170 / 183 / 197 | not alive | 146 / 157 / 168 |
+| offset_sigma (mV, 30 samples) | at most 4 | 6.17 / 6.57 / 7.06 | | | | |
+| supply_current (mA) | at most 3 | 3.19 / 3.23 / 3.27 | | | | |
+| cm_loop_phase_margin (deg) | at least 55 | 95.0 | 94.6 | 96.0 | 93.8 | 95.6 |
+| vb_loop_phase_margin (deg) | at least 55 | 63.6 / 63.8 / 64.0 | 65.8 / 66.6 / 67.4 | 63.1 / 63.2 / 63.3 | 64.8 / 65.0 / 65.1 | 69.3 / 70.2 / 71.2 |
+| follower_loop_phase_margin (deg) | at least 55 | 66.5 | 72.6 / 72.6 / 72.7 | 72.6 | 63.2 / 63.2 / 63.1 | 73.3 |
+| flipped_loop_phase_margin (deg) | at least 55 | 60.8 / 60.7 / 60.7 | 61.1 / 61.1 / 61.0 | 64.0 | 61.3 / 61.2 / 61.0 | 61.8 |
+| startup (us) | at most 2 | 4.97 / 5.18 / 5.37 | 3.52 / 3.89 / 4.21 | 4.70 / 4.93 / 5.13 | 5.33 / 5.51 / 5.67 | 4.43 / 4.61 / 2.85 |
+| function_tt, burst (dB) | 4.5 to 7.5 | 9.78 / 10.2 / 10.6 | | | | |
+| function, tone (dB) | 4.5 to 7.5 | 9.76 / 10.1 / not alive | 8.84 / 9.14 / 9.40 | 10.2 / 10.5 / 10.6 | not alive | 9.15 / 8.99 / 8.23 |
+| model_noise (%) | at most 15 | 0.81 / 0.83 / 0.84 | 0.87 / 0.87 / 0.88 | 0.79 / 0.80 / 0.81 | 0.75 / 0.79 / 0.82 | 0.89 / 0.89 / 0.90 |
+| imbalance (stretch, dB) | at most 0.2 | 0.82 / 0.87 / not alive | 1.00 / 1.09 / 1.20 | 0.85 / 0.89 / 0.94 | not alive | 1.25 / 1.27 / 1.18 |
+| thd (stretch, dBc) | at most -40 | -16.4 / -14.7 / not alive | -10.8 / -9.9 / -9.5 | -14.3 / -12.9 / -11.7 | not alive | -11.1 / -10.2 / -9.6 |
+| supply_ripple_1mhz (dB) | at most -60 | -49.1 / -49.0 / -48.8 | -50.0 / -49.8 / -49.7 | -50.5 / -50.4 / -50.2 | -47.0 / -46.8 / -46.6 | -50.8 / -50.7 / -50.6 |
+| supply_ripple_20mhz (dB) | at most -40 | -44.3 / -44.1 / -44.0 | -43.6 / -43.5 / -43.3 | -44.3 / -44.1 / -43.9 | -44.8 / -44.5 / -44.3 | -43.2 / -43.1 / -43.0 |
+| reference_step (us) | at most 100 | 54.3 | 63.9 | 70.1 | 43.3 | 65.9 |
+| reference_if_gain (dB) | at most 0.1 | 0.0003 or less at every corner and level | | | | |
+| reference_if_phase (deg) | at most 0.5 | 0.26 | 0.22 | 0.20 | 0.34 / 0.33 / 0.33 | 0.22 |
+
+One figure stands for the three levels where they agree to the digits shown. The wake row was added after that run, when the power-down deck came: `signoff sim signoff/autoref.toml power_down` at the five corners gives 59.2, 70.3, 80.7, 50.5 and 67.5 us at tt, ss_cold, ff_cold, fs_hot and sf_cold, IN at 0.9 V.
+
+The margin rows come from `signoff run signoff/autoref_margins.toml -j 3`, the same day and tree, which ends in SIGNOFF PASS:
+
+| row (mV) | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| composite_headroom | at least 100 | 386 / 403 / 420 | 554 / 571 / 587 | 421 / 438 / 455 | 107 / 124 / 141 | 628 / 645 / 662 |
+| copy_headroom | at least 100 | 195 / 191 / 187 | 145 / 142 / 139 | 168 / 165 / 161 | 145 / 143 / 142 | 154 / 152 / 150 |
+| sink_headroom | at least 100 | 195 / 215 / 235 | 173 / 193 / 212 | 227 / 247 / 267 | 142 / 162 / 182 | 235 / 254 / 274 |
+| buffer_headroom | at least 100 | 203 / 202 / 201 | 182 / 181 / 180 | 224 / 223 / 221 | 157 / 155 / 153 | 241 / 240 / 240 |
+| vb_headroom | at least 150 | 543 / 525 / 507 | 225 / 207 / 190 | 724 / 706 / 688 | 897 / 879 / 861 | 189 / 171 / 154 |
+
+As the level plan expects, the VB headroom at sf_cold (154 mV at 0.92 V) and the composite margin at fs_hot (107 mV at 0.88 V) are the tightest.
+
+With REF driven, `signoff sim signoff/speedbalun.toml reference_load` at the five corners gives a gain change of 0.0079, 0.0074, 0.0069, 0.0090 and 0.0071 dB and a noise change of 0.011, 0.010, 0.009, 0.013 and 0.010 nV/rtHz at tt, ss_cold, ff_cold, fs_hot and sf_cold. The resistor itself contributes 0.11 to 0.14 nV/rtHz at the input, which is about what 4kT/R gives through the 1 kOhm source.
+
+## Power-up
+
+Every row read from a transient within 12 us of the supply ramp misses with REF undriven: offset, offset_sigma, supply_current, startup, function_tt and function. The operating point at the start of such a transient has VDD at 0 V and IN at its level, so the followers whose gates sit at REF are strongly inverted with their sources at 0 V. As the supply comes up, their channels lose most of that charge, and it goes to the capacitor. REF then sits 100 to 126 mV above IN at the end of a 2 us ramp, and the low-pass takes 45 to 70 us to return it (a scratch deck at tt, fs_hot and sf_cold gave 64 mV at 10 us, 4 to 11 mV at 50 us and 0.1 to 1.2 mV at 100 us). While REF is that far off, the cell current is 1.5 to 2 times its value, the gain reads 8 to 10.6 dB and the offset 116 to 197 mV. The rows read from an operating point hold, and so do the step and wake rows, whose windows are long enough for the low-pass.
+
+The proposed fix is a transmission gate across sb_ref's resistor that is closed while PD is high and during start-up, and opens once the bias has settled. In a scratch deck, a gate held closed until 8 us left REF within 0.3 mV of IN at 12 us at tt and 0.12 mV at fs_hot, but 1.8 mV at sf_cold, where a standard-threshold gate is weak at mid-rail on 1.62 V. An NMOS alone, opened at 4.5 us, left 2.3 mV at tt, because the bias is still moving then. The gate must therefore be low-threshold or boosted, and must open after the bias settles but before the rows' windows, which begin 3.5 us after the ramp. If that does not fit, the specification has to say whether the mode's start-up may take the low-pass's settling, as its wake does.
+
+## Supply ripple
+
+With REF undriven, the 1 MHz ripple row reads -46.6 to -50.8 dB against -60 dB, which is finding 22 of the design review. The replica cell injects about 130 nA per volt of supply ripple into REF at 1 MHz, and the bias's flipped follower at REF about 40 nA. The main cell injects as much into IN, where the 1 kOhm source turns it into about 0.13 mV. At REF it meets the capacitor's 10 kOhm and becomes about 1.6 mV. About half of the replica's share comes through its follower's gate-drain capacitance from the cascode node, which follows VDDF, and VDDF carries -20 dB of the ripple at 1 MHz. Tying the core's VDDF pin to a clean source in a scratch deck gained only 4.5 dB. The 20 MHz row holds, at -43.0 to -44.8 dB.
+
+A fix needs about 14 dB at fs_hot. More capacitance at REF does most of it. A MOS capacitor under the MIM adds about four times the MIM's capacitance in the same area. With the resistor cut to about a quarter, the corner and the step stay where they are, and the driven-REF gain change becomes about 0.03 dB, against 0.05. A quieter gate line for the cascodes of the three followers at REF and IN, filtered apart from VDDF, would give the rest. Neither has been simulated.
+
+## Cost
+
+The run took 35 min 10 s on 3 cores, for 6260 core-seconds of simulation, or about 13 min on 8 cores. The tone took 27 % of it, the THD 16 %, the offset with its 90 mismatch samples 13 %, the loop margins 9 % and the model 8 %. Reading the imbalance from the tone's post saved about 1700 core-seconds. The wake row adds about 130 and signoff/autoref_margins.toml about 130.
