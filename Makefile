@@ -43,7 +43,7 @@ records: setup layout
 
 # the datasheet's curves into doc/plots, two simulations at once; the SNR plot reads the records
 curves: setup layout records
-	signoff sim doc/curves/curves.toml ac noise startup window --corner $(CURVE_CORNERS) -j 2 --out $(CURVES)/corners
+	signoff sim doc/curves/curves.toml ac noise startup window power_down modes_gain --corner $(CURVE_CORNERS) -j 2 --out $(CURVES)/corners
 	signoff sim signoff/speedbalun.toml offset --corner tt --samples 30 -j 2 --out $(CURVES)/offset
 	signoff sim doc/curves/curves.toml thd_sweep --corner tt -j 2 --out $(CURVES)/thd
 	$(PYTHON) doc/plots.py --runs $(CURVES)/corners/spec --offset $(CURVES)/offset/spec --thd $(CURVES)/thd/spec --corners $(CURVE_CORNERS)

@@ -137,20 +137,20 @@ The converter with its core drawn was read as at a design review, and its benche
      - sb_bias netlist.
    * - 20. Power-down leaves LP, LN and VCMX floating.
      - Misses the power-down current
-     - A pull-down on VCMX, in the power-down work.
-     - Not built; listed in signoff/pending.
+     - XSV in sb_load pulls VCMX to VSS with PD high. The current is judged from an operating point and after 1 ms of power-down (doc/notes/power-down.md).
+     - power_down_current and power_down_current_end rows at every corner; the planted fault with XSV's gate on VSS reads 51.7 uA at fs_hot and is caught.
    * - 21. Leaving power-down in auto-reference knocks REF out of the input window.
      - Misses the wake time
-     - The wake budget with REF undriven is the low-pass's settling, in the auto-reference work.
-     - Not built; listed in signoff/pending.
+     - With REF undriven the wake budget is the low-pass's settling, 100 us. Power-up with REF undriven is worse: REF ends 100 to 126 mV above IN and takes 45 to 70 us to return, so every row read just after power-up misses (doc/notes/auto-reference.md).
+     - wake row of signoff/autoref.toml; the rows read after power-up are listed in signoff/pending with one recorded attempt.
    * - 22. With REF undriven, the bias replica's follower couples the supply into REF.
      - Misses the ripple budget
-     - XRF's drain is shielded now (XRD); the ripple rows with REF undriven come with the auto-reference work.
-     - XRD in sb_bias; the REF-undriven rows are listed in signoff/pending.
+     - The bias follower's drain is shielded. The replica cell and the bias follower still put about 170 nA per volt of ripple into REF, which the 16 pF turns into about 1.6 mV at 1 MHz.
+     - supply_ripple rows of signoff/autoref.toml: 20 MHz holds, 1 MHz misses (-50.8 to -46.6 dB) and is listed in signoff/pending.
    * - 23. The VB source cannot take a cascode, and a longer one slows power-down exit.
      - Closes one route to the supply budget
-     - The source stays single; its reference XP7 has its drain held at VB. The IN levels of auto-reference come with that work.
-     - cell_current_supply and vb_headroom rows (159 mV or more at every crossing); the auto-reference rows are listed in signoff/pending.
+     - The source stays single. The auto-reference range of IN is 0.88 to 0.92 V.
+     - cell_current_supply and vb_headroom rows; signoff/autoref_margins.toml at 0.88, 0.90 and 0.92 V (VB headroom 154 mV at sf_cold, composite margin 107 mV at fs_hot).
    * - 24. Holding the current against the supply does not mend the midpoint at low supply.
      - Degrades margin
      - The midpoint was resized, as for finding 17.
@@ -259,3 +259,41 @@ Findings 25 to 28 come from a review of the supply-held converter that ran its b
      - Degrades margin
      - The amplifier's output is a current mirror whose PMOS side reaches within about 0.17 V of VDD, so VB reaches 1.45 V at sf_cold; VDD - VB is 171 mV there.
      - vb_headroom row (171 mV at sf_cold); vb_loop_phase_margin row (63.2 to 70.3 degrees, 59.8 at the crossings).
+
+Review of the modes as built
+----------------------------
+
+The power-down and auto-reference plan as changed in building was given with the specification alone to one reviewer, who worked failing cases with small ngspice decks on the kit's models (findings 39 to 44). The changes were a high-threshold header between VDD and the core's PMOS mirrors, which an LVT PMOS of 0.35 um needs at fs, 85 C, where it leaks about 0.44 uA/um with VGS = 0, and pull-downs on both cells' flipped-follower gates, taken out again after this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 39. Waking with REF discharged, as after a power-down during which the mixer let IN go, takes 121 to 156 us at four corners, and no RC meets both the 2 MHz phase and that settling.
+     - Misses the wake with REF undriven
+     - Not built: a gate across sb_ref's resistor, closed in power-down and during start-up. One attempt is recorded in doc/notes/auto-reference.md.
+     - Listed in signoff/pending (reference_discharged).
+   * - 40. The header's gate is the pin: a standard-threshold 600/0.15 header passes 9.7 uA at fs_hot with PD driven to 1.8 V on a 1.98 V supply.
+     - Misses the power-down current
+     - The header is a pfet_01v8_hvt 700/0.15, about 7 Ohm at ss_cold; the reviewer's deck gave 0.23 uA for it with PD at 1.8 V.
+     - power_down_current rows with PD at VDD; once outside the rows, the power_down bench with PD's driver at 1.8 V on 1.98 V gave 2.24 uA at fs_hot (1.77 uA with PD at VDD) and 0.0064 uA at ff_cold.
+   * - 41. VDDM routed out of the bias block drops about 4 mV in 5 Ohm of metal besides the header's 5.6 mV, unequally at the four mirror sources.
+     - Degrades margin
+     - Not built: the header belongs at the core's edge, with VDDM brought in at the mirrors' centroid, when the bias block is drawn.
+     - Listed in signoff/pending (vddm_route).
+   * - 42. Routing GM and GR out of the common-centroid core loads the copies' gates with 20 to 30 fF that the extraction does not see.
+     - Degrades margin
+     - Both pull-downs and the GR port were taken out: with the header in place they moved the power-down current by 0.11 uA and the wake by 0.04 us.
+     - power_down_current rows (1.77 uA at fs_hot without them); flipped_loop_phase_margin and phase_error rows.
+   * - 43. PC is left floating in power-down, and the wake depends on how long power-down lasted.
+     - Reports nothing
+     - PC is not pulled: held at VSS, its diode line would draw about 20 uA through its resistor. The wake row starts from the operating point with PD high, the longest power-down.
+     - power_down_wake row; doc/notes/power-down.md gives the wake after 10 us to 20 ms of power-down (1.02 to 1.22 us at sf_cold).
+   * - 44. The PD pin has no default: left at mid-rail, every switch is half on and the converter draws about 1 mA.
+     - Reports nothing
+     - Not mended: PD is a CMOS input that must be driven, as the datasheet says.
+     - Datasheet, Modes.

@@ -256,6 +256,43 @@ def snr(options, out):
     save(plot, out / "snr.png", f"{folder}/{{{','.join(used)}}}")
 
 
+def wake(options, out):
+    folder, runs = corner_runs(options.power_down, "power_down", options.corners)
+    plot, (pin, cell, differential) = new_plot(3)
+    for corner, run in runs.items():
+        data = table(run / "wake.dat", ("time", "pd_v", "cell_current_ua", "differential_mv"))
+        time = 1e6 * data["time"]
+        pin.plot(time, data["pd_v"], color=COLOURS[corner], label=corner, linewidth=1)
+        cell.plot(time, data["cell_current_ua"], color=COLOURS[corner], linewidth=1)
+        differential.plot(time, data["differential_mv"], color=COLOURS[corner], linewidth=1)
+    for axes in (pin, cell, differential):
+        axes.axvline(3, color="grey", linestyle=":", linewidth=0.8)
+        axes.grid(True, linewidth=0.3)
+    differential.set_ylim(-20, 20)
+    pin.set_ylabel("PD (V)", fontsize=8)
+    cell.set_ylabel("cell (uA)", fontsize=8)
+    differential.set_ylabel("OUTP - OUTN (mV)", fontsize=8)
+    differential.set_xlabel("time (us); PD falls at 1 us, the wake row's limit is 2 us after it")
+    pin.legend(fontsize=6, ncol=5, loc="center right")
+    save(plot, out / "wake.png", f"{folder}/{{{','.join(runs)}}}")
+
+
+def modes(options, out):
+    folder, runs = corner_runs(options.modes_gain, "modes_gain", options.corners)
+    plot, (axes,) = new_plot(1)
+    for corner, run in runs.items():
+        data = table(run / "modes_gain.dat", ("frequency", "driven_db", "open_db"))
+        axes.semilogx(data["frequency"], data["driven_db"], color=COLOURS[corner], label=f"{corner}, REF driven", linewidth=1)
+        axes.semilogx(data["frequency"], data["open_db"], color=COLOURS[corner], linestyle="--", linewidth=1)
+    limit_lines(axes, GAIN_LIMITS)
+    axes.set_ylim(-40, 12)
+    axes.set_xlabel("frequency (Hz); dashed: REF undriven, following IN through sb_ref")
+    axes.set_ylabel("gain (dB)")
+    axes.legend(fontsize=6, ncol=2, loc="lower right")
+    axes.grid(True, which="both", linewidth=0.3)
+    save(plot, out / "modes_gain.png", f"{folder}/{{{','.join(runs)}}}")
+
+
 PLOTS = {
     "gain_phase": gain_phase,
     "noise": noise,
@@ -264,6 +301,8 @@ PLOTS = {
     "thd": thd,
     "window": window,
     "snr": snr,
+    "wake": wake,
+    "modes": modes,
 }
 
 
@@ -273,8 +312,8 @@ def parser():
         epilog="each bench folder holds one folder a corner, as signoff run and signoff sim leave it",
     )
     result.add_argument("plots", nargs="*", help=f"plots to draw, of {' '.join(PLOTS)} (default all)")
-    result.add_argument("--runs", default=WHOLE_RUN, help="default for --ac --noise --startup --window --offset")
-    for bench in ("ac", "noise", "startup", "window", "offset"):
+    result.add_argument("--runs", default=WHOLE_RUN, help="default for --ac --noise --startup --window --offset --power_down --modes_gain")
+    for bench in ("ac", "noise", "startup", "window", "offset", "power_down", "modes_gain"):
         result.add_argument(f"--{bench}", help=f"folder that holds {bench}/CORNER (default --runs)")
     result.add_argument("--thd", default="build/signoff/curves.sim.thd_sweep/spec", help="folder that holds thd_sweep/tt")
     result.add_argument("--records", default="build/records", help="folder of the model's snr_CORNER.csv")
@@ -286,7 +325,7 @@ def parser():
 
 def main(arguments=None):
     options = parser().parse_args(arguments)
-    for bench in ("ac", "noise", "startup", "window", "offset"):
+    for bench in ("ac", "noise", "startup", "window", "offset", "power_down", "modes_gain"):
         if getattr(options, bench) is None:
             setattr(options, bench, options.runs)
     options.corners = options.corners.split(",")

@@ -49,6 +49,10 @@ print()
 print("| figure | unit | source | " + " | ".join(corners) + " |")
 print("|---|---|---|" + "---|" * len(corners))
 for label, unit, model, circuit in pairs:
+    # the offset groups run only in `make records`, so the sign-off run's model leaves them out
+    if any(model not in logs[corner] for corner in corners):
+        print("| %s | %s | model | not in this run |" % (label, unit))
+        continue
     print("| %s | %s | model | %s |" % (label, unit, " | ".join("%.3g" % logs[corner][model] for corner in corners)))
     if circuit:
         print("| %s | %s | extracted | %s |" % (label, unit, " | ".join("%.3g" % logs[corner][circuit] for corner in corners)))
