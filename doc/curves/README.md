@@ -11,24 +11,28 @@ The datasheet's curves are drawn by doc/plots.py from the run folders that signo
 | thd.png | THD of the differential output at 5 MHz against its swing, fund_vpp, for inputs of 25 to 150 mV peak | thd_sweep, run.log and post.log | tt |
 | window.png | gain at 1 MHz against the DC input offset IN - REF, with the gain row's limits of 4.5 and 7.5 dB and the window's ends marked | window, window.dat, window_low_mv and window_high_mv | all five |
 | snr.png | SNR against the input peak level, from the Python model | build/records/snr_CORNER.csv, columns level_v and snr_db | those recorded |
+| wake.png | PD, the main cell's current and the differential output from 0 to 6 us, PD falling at 1 us, REF driven | power_down, wake.dat | all five |
+| modes_gain.png | differential gain from 100 Hz to 100 MHz with REF driven and with REF open | modes_gain, modes_gain.dat | all five |
 
 ## Script
 
-doc/plots.py takes the folder that holds each bench's corner folders from --ac, --noise, --startup, --window and --offset, each defaulting to --runs, which defaults to build/signoff/speedbalun/spec of a whole run. The THD sweep comes from --thd and the model's records from --records. The same options serve the folders of `signoff sim`. The script prints the run folder each plot came from. It draws every corner of --corners that has a run, names those that have none, and needs tt. A plot whose folder, data file or figure is absent or unreadable is not drawn: the script names the missing path, draws the other plots and exits 1. Plot names on the command line draw only those plots.
+doc/plots.py takes the folder that holds each bench's corner folders from --ac, --noise, --startup, --window, --offset, --power_down and --modes_gain, each defaulting to --runs, which defaults to build/signoff/speedbalun/spec of a whole run. The THD sweep comes from --thd and the model's records from --records. The same options serve the folders of `signoff sim`. The script prints the run folder each plot came from. It draws every corner of --corners that has a run, names those that have none, and needs tt. A plot whose folder, data file or figure is absent or unreadable is not drawn: the script names the missing path, draws the other plots and exits 1. Plot names on the command line draw only those plots.
 
 ## Benches
 
 The data lines in benches/ac.sp, noise.sp and startup.sp come after each deck's figures and write only for a live circuit, so the printed figures are those of the rows.
 
-The window bench, benches/window.sp, is in signoff/speedbalun.toml with no row. After the alive check at IN = REF it steps VIN from REF - 300 mV to REF + 300 mV in 15 mV steps through the 1 kOhm source, runs an operating point and an ac point at 1 MHz at each step, and writes window.dat. It prints window_low_mv and window_high_mv, the ends of the contiguous range about IN = REF over which the gain lies within 4.5 to 7.5 dB, interpolated between steps. Where that range reaches an end of the sweep, the deck says so and prints the sweep's end. It takes about 50 s a corner.
+The window bench, benches/window.sp, is in doc/curves/curves.toml, since it judges no row. After the alive check at IN = REF it steps VIN from REF - 300 mV to REF + 300 mV in 15 mV steps through the 1 kOhm source, runs an operating point and an ac point at 1 MHz at each step, and writes window.dat. It prints window_low_mv and window_high_mv, the ends of the contiguous range about IN = REF over which the gain lies within 4.5 to 7.5 dB, interpolated between steps. Where that range reaches an end of the sweep, the deck says so and prints the sweep's end. It takes about 50 s a corner.
 
 The THD sweep, benches/thd_sweep.sp, repeats the thd bench from power-up at 25, 50, 75, 100, 125 and 150 mV peak and writes one raw file each. Its configuration, doc/curves/curves.toml, includes signoff/speedbalun.toml, so that the netlist is the sign-off's, and adds the sweep, whose post script `python3 -m measure thd --sweep ...` names each figure with its amplitude. It takes about 5 minutes at one corner and is not part of the sign-off.
 
-The power-down bench, benches/power_down.sp, writes the wake from 0 to 6 us into wake.dat (PD, the main cell's current, the differential output and the supply current, PD falling at 1 us), for a curve not drawn yet. The same configuration holds the two mode changes of power-down, benches/power_down_ramp.sp (PD toggled during the supply ramp) and benches/power_down_held.sp (PD high through the ramp, then released), which were run once and are recorded in the note Power-down, section Mode changes; they draw no curve.
+The power-down bench, benches/power_down.sp, writes the wake from 0 to 6 us into wake.dat (PD, the main cell's current, the differential output and the supply current, PD falling at 1 us), for the wake curve. The same configuration holds the two mode changes of power-down, benches/power_down_ramp.sp (PD toggled during the supply ramp) and benches/power_down_held.sp (PD high through the ramp, then released), which were run once and are recorded in the note Power-down, section Mode changes; they draw no curve.
+
+The modes bench, benches/modes_gain.sp, in doc/curves/curves.toml, runs one ac sweep from 100 Hz to 100 MHz with the harness's REF source at 1 mOhm and one with it at 1e15 Ohm, and writes both gains into modes_gain.dat. The same configuration holds model_offset, the model bench with the offset's sensitivity analyses, which `make records` runs.
 
 ## Run
 
-The plots in doc/plots/ were made by `make curves` at commit c311f19 on 2026-12-25 (the design of commit 4cedc0e): `make records` at all five corners, ac, noise, startup and window at all five corners, 30 mismatch samples at tt for offset, and the THD sweep at tt. Every plot was drawn and the target exited 0. Every row's figure in that run equals the datasheet's table of figures, and the offset sigma of the 30 samples is 3.51 mV.
+The plots in doc/plots/ were made by `make curves` at commit c311f19 on 2026-12-25 (the design of commit 4cedc0e): `make records` at all five corners, ac, noise, startup and window at all five corners, 30 mismatch samples at tt for offset, and the THD sweep at tt. Every plot was drawn and the target exited 0. Every row's figure in that run equals the datasheet's table of figures of that design, and the offset sigma of the 30 samples is 3.51 mV. wake.png and modes_gain.png were drawn later, on the design of commit 201854c, by `python3 doc/plots.py wake modes` from the power_down runs of `signoff run signoff/speedbalun.toml` and from `signoff sim doc/curves/curves.toml modes_gain` at the five corners; the other plots were not redrawn.
 
 The window of the same run is narrow, because the gain moves by about 0.06 dB a millivolt of IN - REF.
 

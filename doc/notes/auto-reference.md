@@ -29,36 +29,36 @@ The mode's own rows are these:
 
 ## Results
 
-The rows of signoff/autoref.toml come from `signoff run signoff/autoref.toml -j 3` on 2026-12-25, on commit 04bc577 with the power-down work not yet committed in the tree. Each cell gives IN at 0.88, 0.90 and 0.92 V.
+The rows of signoff/autoref.toml come from `signoff run signoff/autoref.toml` on the design of commit 201854c on 2026-12-25, which ends in SIGNOFF OPEN with the rows of signoff/pending. Each cell gives IN at 0.88, 0.90 and 0.92 V. The offset, tone and imbalance rows print no table row when a level gives no figure, so theirs are read from each run's log.
 
 | row | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|
-| gain (dB) | 4.5 to 7.5 | 5.91 / 6.05 / 6.19 | 5.49 / 5.60 / 5.71 | 6.23 / 6.38 / 6.52 | 6.06 / 6.30 / 6.51 | 5.56 / 5.65 / 5.74 |
-| bandwidth (MHz) | at least 50 | 99.6 / 99.8 / 100 | 92.0 / 92.1 / 92.2 | 86.3 / 86.5 / 86.7 | 100 / 101 / 102 | 92.6 / 92.7 / 92.9 |
-| phase_error (deg) | at most 3 | 0.92 / 0.96 / 1.00 | 1.00 / 1.07 / 1.12 | 0.94 / 0.97 / 0.99 | 0.72 / 0.81 / 0.88 | 1.04 / 1.07 / 1.10 |
-| noise (nV/rtHz) | at most 15 | 11.1 / 11.0 / 10.9 | 10.7 / 10.6 / 10.5 | 10.3 / 10.2 / 10.1 | 11.8 / 11.6 / 11.4 | 10.7 / 10.6 / 10.5 |
-| offset (mV) | at most 3 | 146 / 158 / 170 | 116 / 126 / 136 | 170 / 183 / 197 | not alive | 146 / 157 / 168 |
-| offset_sigma (mV, 30 samples) | at most 4 | 6.17 / 6.57 / 7.06 | | | | |
-| supply_current (mA) | at most 3 | 3.19 / 3.23 / 3.27 | | | | |
-| cm_loop_phase_margin (deg) | at least 55 | 95.0 | 94.6 | 96.0 | 93.8 | 95.6 |
-| vb_loop_phase_margin (deg) | at least 55 | 63.6 / 63.8 / 64.0 | 65.8 / 66.6 / 67.4 | 63.1 / 63.2 / 63.3 | 64.8 / 65.0 / 65.1 | 69.3 / 70.2 / 71.2 |
-| follower_loop_phase_margin (deg) | at least 55 | 66.5 | 72.6 / 72.6 / 72.7 | 72.6 | 63.2 / 63.2 / 63.1 | 73.3 |
-| flipped_loop_phase_margin (deg) | at least 55 | 60.8 / 60.7 / 60.7 | 61.1 / 61.1 / 61.0 | 64.0 | 61.3 / 61.2 / 61.0 | 61.8 |
-| startup (us) | at most 2 | 4.97 / 5.18 / 5.37 | 3.52 / 3.89 / 4.21 | 4.70 / 4.93 / 5.13 | 5.33 / 5.51 / 5.67 | 4.43 / 4.61 / 2.85 |
-| function_tt, burst (dB) | 4.5 to 7.5 | 9.78 / 10.2 / 10.6 | | | | |
-| function, tone (dB) | 4.5 to 7.5 | 9.76 / 10.1 / not alive | 8.84 / 9.14 / 9.40 | 10.2 / 10.5 / 10.6 | not alive | 9.15 / 8.99 / 8.23 |
-| model_noise (%) | at most 15 | 0.81 / 0.83 / 0.84 | 0.87 / 0.87 / 0.88 | 0.79 / 0.80 / 0.81 | 0.75 / 0.79 / 0.82 | 0.89 / 0.89 / 0.90 |
-| imbalance (stretch, dB) | at most 0.2 | 0.82 / 0.87 / not alive | 1.00 / 1.09 / 1.20 | 0.85 / 0.89 / 0.94 | not alive | 1.25 / 1.27 / 1.18 |
-| thd (stretch, dBc) | at most -40 | -16.4 / -14.7 / not alive | -10.8 / -9.9 / -9.5 | -14.3 / -12.9 / -11.7 | not alive | -11.1 / -10.2 / -9.6 |
-| supply_ripple_1mhz (dB) | at most -60 | -49.1 / -49.0 / -48.8 | -50.0 / -49.8 / -49.7 | -50.5 / -50.4 / -50.2 | -47.0 / -46.8 / -46.6 | -50.8 / -50.7 / -50.6 |
-| supply_ripple_20mhz (dB) | at most -40 | -44.3 / -44.1 / -44.0 | -43.6 / -43.5 / -43.3 | -44.3 / -44.1 / -43.9 | -44.8 / -44.5 / -44.3 | -43.2 / -43.1 / -43.0 |
-| reference_step (us) | at most 100 | 54.3 | 63.9 | 70.1 | 43.3 | 65.9 |
-| reference_if_gain (dB) | at most 0.1 | 0.0003 or less at every corner and level | | | | |
-| reference_if_phase (deg) | at most 0.5 | 0.26 | 0.22 | 0.20 | 0.34 / 0.33 / 0.33 | 0.22 |
+| gain | 4.5 to 7.5 | 5.91 / 6.05 / 6.19 | 5.49 / 5.6 / 5.71 | 6.23 / 6.38 / 6.52 | 6.06 / 6.3 / 6.51 | 5.56 / 5.65 / 5.74 |
+| bandwidth | at least 50 | 100 / 101 / 101 | 92.7 / 92.8 / 92.9 | 87.1 / 87.3 / 87.5 | 101 / 102 / 103 | 93.3 / 93.5 / 93.6 |
+| phase_error | at most 3 | 0.92 / 0.964 / 0.996 | 1 / 1.07 / 1.12 | 0.939 / 0.971 / 0.995 | 0.717 / 0.809 / 0.876 | 1.04 / 1.07 / 1.1 |
+| noise | at most 15 | 11.1 / 11 / 10.9 | 10.7 / 10.6 / 10.5 | 10.3 / 10.2 / 10.1 | 11.8 / 11.6 / 11.4 | 10.7 / 10.6 / 10.5 |
+| offset_sigma | at most 4 | 5.29 / 5.69 / 6.17 |  |  |  |  |
+| supply_current | at most 3 | 3.2 / 3.24 / 3.29 |  |  |  |  |
+| cm_loop_phase_margin | at least 55 | 95 / 95 / 95 | 94.6 / 94.6 / 94.6 | 96 / 96 / 96 | 93.8 / 93.8 / 93.8 | 95.6 / 95.6 / 95.6 |
+| vb_loop_phase_margin | at least 55 | 63.6 / 63.8 / 64 | 65.8 / 66.6 / 67.4 | 63.1 / 63.2 / 63.3 | 64.8 / 65 / 65.1 | 69.3 / 70.2 / 71.2 |
+| follower_loop_phase_margin | at least 55 | 66.5 / 66.5 / 66.5 | 72.6 / 72.6 / 72.6 | 72.6 / 72.6 / 72.6 | 63.2 / 63.2 / 63.1 | 73.3 / 73.3 / 73.3 |
+| flipped_loop_phase_margin | at least 55 | 60.6 / 60.5 / 60.5 | 60.9 / 60.9 / 60.8 | 63.9 / 63.8 / 63.8 | 61.1 / 60.9 / 60.8 | 61.6 / 61.6 / 61.6 |
+| startup | at most 2 | 5.05 / 5.25 / 5.44 | 3.92 / 4.23 / 4.51 | 4.81 / 5.02 / 5.22 | 5.33 / 5.51 / 5.67 | 4.67 / 4.89 / 4.65 |
+| function_tt | 4.5 to 7.5 | 9.89 / 10.3 / 10.7 |  |  |  |  |
+| model_noise | at most 15 | 0.81 / 0.821 / 0.839 | 0.864 / 0.869 / 0.877 | 0.785 / 0.797 / 0.807 | 0.749 / 0.782 / 0.814 | 0.882 / 0.888 / 0.893 |
+| supply_ripple_1mhz | at most -60 | -49.1 / -48.9 / -48.8 | -49.9 / -49.8 / -49.7 | -50.5 / -50.4 / -50.2 | -47 / -46.8 / -46.6 | -50.8 / -50.7 / -50.6 |
+| supply_ripple_20mhz | at most -40 | -44.3 / -44.1 / -44 | -43.6 / -43.5 / -43.3 | -44.2 / -44.1 / -43.9 | -44.8 / -44.5 / -44.3 | -43.2 / -43.1 / -42.9 |
+| reference_step | at most 100 | 54.3 | 63.9 | 70.1 | 43.3 | 65.9 |
+| wake | at most 100 | 59.1 | 70 | 81.4 | 50.1 | 68.2 |
+| reference_if_gain | at most 0.1 | 6.67e-05 / 8.89e-05 / 0.000215 | 0.000334 / 6.99e-05 / 0.000127 | 0.000288 / 0.000188 / 0.000109 | 0.000189 / 5.46e-05 / 0.000236 | 0.000161 / 0.000229 / 0.000262 |
+| reference_if_phase | at most 0.5 | 0.262 / 0.261 / 0.261 | 0.222 / 0.221 / 0.221 | 0.205 / 0.204 / 0.204 | 0.336 / 0.334 / 0.333 | 0.216 / 0.216 / 0.216 |
+| offset (mV) | at most 3 | 151 / 162 / 174 | 122 / 132 / 142 | 174 / 188 / 202 | not alive | 152 / 163 / 174 |
+| function, tone (dB) | 4.5 to 7.5 | 9.87 / 10.2 / not alive | 8.99 / 9.28 / 9.52 | 10.3 / 10.5 / 10.6 | not alive | 9.59 / 9.75 / 9.78 |
+| imbalance (stretch, dB) | at most 0.2 | 0.84 / 0.89 / not alive | 1.04 / 1.13 / 1.24 | 0.86 / 0.90 / 0.94 | not alive | 1.39 / 1.52 / 1.61 |
 
-One figure stands for the three levels where they agree to the digits shown. The wake row was added after that run, when the power-down deck came: `signoff sim signoff/autoref.toml power_down` at the five corners gives 59.2, 70.3, 80.7, 50.5 and 67.5 us at tt, ss_cold, ff_cold, fs_hot and sf_cold, IN at 0.9 V.
+The wake row runs at IN = 0.9 V only. The THD stretch row has no figure where the circuit is not alive and reads -9.5 to -16.4 dBc elsewhere, for the power-up cause below.
 
-The margin rows come from `signoff run signoff/autoref_margins.toml -j 3`, the same day and tree, which ends in SIGNOFF PASS:
+The margin rows come from `signoff run signoff/autoref_margins.toml` on the same design, which ends in SIGNOFF PASS (the figures equal those of a first run on an earlier tree):
 
 | row (mV) | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ With REF driven, `signoff sim signoff/speedbalun.toml reference_load` at the fiv
 
 ## Power-up
 
-Every row read from a transient within 12 us of the supply ramp misses with REF undriven: offset, offset_sigma, supply_current, startup, function_tt and function. The operating point at the start of such a transient has VDD at 0 V and IN at its level, so the followers whose gates sit at REF are strongly inverted with their sources at 0 V. As the supply comes up, their channels lose most of that charge, and it goes to the capacitor. REF then sits 100 to 126 mV above IN at the end of a 2 us ramp, and the low-pass takes 45 to 70 us to return it (a scratch deck at tt, fs_hot and sf_cold gave 64 mV at 10 us, 4 to 11 mV at 50 us and 0.1 to 1.2 mV at 100 us). While REF is that far off, the cell current is 1.5 to 2 times its value, the gain reads 8 to 10.6 dB and the offset 116 to 197 mV. The rows read from an operating point hold, and so do the step and wake rows, whose windows are long enough for the low-pass.
+Every row read from a transient within 12 us of the supply ramp misses with REF undriven: offset, offset_sigma, supply_current, startup, function_tt and function. The operating point at the start of such a transient has VDD at 0 V and IN at its level, so the followers whose gates sit at REF are strongly inverted with their sources at 0 V. As the supply comes up, their channels lose most of that charge, and it goes to the capacitor. REF then sits 100 to 126 mV above IN at the end of a 2 us ramp, and the low-pass takes 45 to 70 us to return it (a scratch deck at tt, fs_hot and sf_cold gave 64 mV at 10 us, 4 to 11 mV at 50 us and 0.1 to 1.2 mV at 100 us). While REF is that far off, the cell current is 1.5 to 2 times its value, the gain reads 9 to 10.6 dB and the offset 122 to 202 mV, and the start-up row reads 3.9 to 5.7 us. The rows read from an operating point hold, and so do the step and wake rows, whose windows are long enough for the low-pass.
 
 The proposed fix is a transmission gate across sb_ref's resistor that is closed while PD is high and during start-up, and opens once the bias has settled. In a scratch deck, a gate held closed until 8 us left REF within 0.3 mV of IN at 12 us at tt and 0.12 mV at fs_hot, but 1.8 mV at sf_cold, where a standard-threshold gate is weak at mid-rail on 1.62 V. An NMOS alone, opened at 4.5 us, left 2.3 mV at tt, because the bias is still moving then. The gate must therefore be low-threshold or boosted, and must open after the bias settles but before the rows' windows, which begin 3.5 us after the ramp. If that does not fit, the specification has to say whether the mode's start-up may take the low-pass's settling, as its wake does.
 
@@ -86,4 +86,4 @@ A fix needs about 14 dB at fs_hot. More capacitance at REF does most of it. A MO
 
 ## Cost
 
-The run took 35 min 10 s on 3 cores, for 6260 core-seconds of simulation, or about 13 min on 8 cores. The tone took 27 % of it, the THD 16 %, the offset with its 90 mismatch samples 13 %, the loop margins 9 % and the model 8 %. Reading the imbalance from the tone's post saved about 1700 core-seconds. The wake row adds about 130 and signoff/autoref_margins.toml about 130.
+A first run took 35 min 10 s on 3 cores, for 6260 core-seconds of simulation, or about 13 min on 8 cores; the run of the Results section took 21 min 24 s on 8 cores shared with another job of 3. The tone took 27 % of it, the THD 16 %, the offset with its 90 mismatch samples 13 %, the loop margins 9 % and the model 8 %. Reading the imbalance from the tone's post saved about 1700 core-seconds. The wake row adds about 130 and signoff/autoref_margins.toml about 130.

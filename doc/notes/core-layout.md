@@ -45,8 +45,8 @@ Every net that has more than one track, and every port, gets a vertical metal3 t
 | check | result |
 |---|---|
 | drc | no violation in Magic's full rules and the kit's KLayout deck (density and antenna rules not run) |
-| lvs | 43 devices and 13 ports match |
-| pex | 6136 fF of wiring capacitance, no resistance (parasitics "c") |
+| lvs | 43 devices and 14 ports match |
+| pex | 6134 fF of wiring capacitance, no resistance (parasitics "c") |
 | area | 44407 um2 (199.5 by 222.6 um), 3.0% more than the 43111 um2 (198.9 by 216.7 um) before the shields, against 95520 um2 for the single stack |
 | fault core_gate_strap | caught by lvs: NB has two NMOS gates more in the layout and NC two fewer |
 
@@ -132,3 +132,5 @@ Magic extracts every finger as a device of its own, with w equal to the finger w
 ## Open
 
 Only the MOS units are in common-centroid order. The resistors, XMH and the caps have one unit per device and are interdigitated only. The right stack now stands 6.4 um taller than the left, by the XMD row and the resistor row's two input tracks. XCG could stand over another row, since the rows use no metal3 and its bottom plate is on VSS, and the two XMN rows of each stack could share one deep n-well; neither has been tried. LP and LN still carry about 50 fF of wiring each beyond the devices' own columns and gates. The main INL carries 159 fF to VDD against the replica's 134 fF, most likely through its third pocket in the XMF row (A, B B, A A, B B, A), and with the copies, LP and LN it is one of the asymmetries that set the ripple at tt.
+
+Power-down gave the core a fourteenth port, VDDM: the four source resistors of the PMOS mirrors now end on it rather than on VDD, so that sb_bias's header can cut the mirrors off. The script changed only in that net name and the port list; its trunk joins the other ports in the channel. The figures above are from `signoff run signoff/core.toml` on the design of commit 201854c.

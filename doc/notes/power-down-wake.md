@@ -27,3 +27,5 @@ Three changes in sb_bias, each needed at the cold corners (wake at ss_cold and s
 The wake is now 0.77 to 1.53 us. The start-up row improves to 0 us at ss_cold and 0.74 us at sf_cold. The gain and bandwidth are unchanged to five digits, the phase error moves by at most 0.0005 degrees and the cmloop bench's margins by at most 0.002 degrees (`signoff sim` of ac, startup and cmloop at the five corners, against the same runs without the change).
 
 The wider XKI slews VB faster, and the flipped followers then let the cell current overshoot while VB arrives. After a wake the main cell's current peaks 68 % above its settled value at ff_cold and 34 % at fs_hot (18 % and 3 % with the 1 um XKI), and from a supply ramp 76 % at fs_hot (43 % before). The overshoot stays above 10 % for 250 ns at ff_cold and about 10 ns elsewhere, and lies within the wake figure. A 1.5 um XKI gave 1.69 us at sf_cold with 40 % at ff_cold; the 2 um one was kept for the margin at sf_cold.
+
+The faster VB also mends the start-up over mismatch: 30 samples at sf_cold settle in 0 to 0.94 us (sigma 0.18 us) after the 10 us ramp, where 6 of 30 had taken more than 2 us with the 1 um XKI (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30` on the design of commit 201854c).
