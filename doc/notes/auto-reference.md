@@ -78,6 +78,22 @@ Every row read from a transient within 12 us of the supply ramp misses with REF 
 
 The proposed fix is a transmission gate across sb_ref's resistor that is closed while PD is high and during start-up, and opens once the bias has settled. In a scratch deck, a gate held closed until 8 us left REF within 0.3 mV of IN at 12 us at tt and 0.12 mV at fs_hot, but 1.8 mV at sf_cold, where a standard-threshold gate is weak at mid-rail on 1.62 V. An NMOS alone, opened at 4.5 us, left 2.3 mV at tt, because the bias is still moving then. The gate must therefore be low-threshold or boosted, and must open after the bias settles but before the rows' windows, which begin 3.5 us after the ramp. If that does not fit, the specification has to say whether the mode's start-up may take the low-pass's settling, as its wake does.
 
+## Attempt 1: a hold across the resistor
+
+One attempt was made at both misses in a scratch copy of the tree, which still had the first cut's pull-downs on GM and GR; it is not in the design yet, because a change to the plan is reviewed before it is built. sb_ref took VDD, VDDF, PB and PD as ports and became:
+
+| device | size | why |
+|---|---|---|
+| XR | res_high_po 0.35 x 240 um, about 240 kOhm | a quarter of the first value, so that the corner stays near 7 kHz with the larger capacitance; with REF driven the gain loses 0.04 dB at fs_hot against 0.05 |
+| XC | MIM 100 x 100 um | |
+| XCM | nfet_01v8_lvt 980/9 as a capacitor under the MIM, about 70 pF | the replica cell and XZF put about 200 nA per volt of ripple into REF; lvt, so it stays inverted at REF = 0.88 V at ss, -20 C |
+| XTS, XTC, XTR | pfet_01v8_lvt 1/4 from PB into a 21 x 21 um MIM, reset by PD | a timer that starts when the bias comes up, since PB sits near VDD until then, and releases about 2 us later |
+| XHP, XHN, XOP, XON | two inverters, the first 1 um long | HOLD and OPEN from the timer |
+| XSN, XSP | nfet_01v8_lvt 4/0.15 and pfet_01v8_lvt 2/0.35 with its well on IN | REF shorted to IN while PD is high and until the timer releases; a standard pair is too weak at 0.9 V on 1.62 V |
+| XBP | pfet_01v8 4/0.15 across VDDF's filter during the hold | VDDF lags the supply by about 1.5 us, and its drift moved REF by up to 1 mV after the release |
+
+With REF open at the five corners and three levels (`signoff sim signoff/autoref.toml` on that copy, 2026-12-25): offset 0.006 to 0.37 mV, offset sigma 1.97 to 2.00 mV over 30 samples at tt, start-up 0 to 1.10 us, tone gain 5.47 to 6.48 dB, 1 MHz ripple -64.2 to -61.3 dB, 20 MHz ripple -62.4 to -54.9 dB, 2 MHz IF at most 0.0002 dB and 0.26 degrees, the 20 mV step 53.9 to 74.1 us and the wake 0.78 to 1.71 us, since REF no longer leaves IN in power-down. The imbalance stretch row read 0.205 dB at sf_cold with IN at 0.92 V. The REF-driven rows of signoff/speedbalun.toml were not rerun with it, nor the margins, the crossings or mismatch beyond the offset sigma. It waits for a review of the changed plan and for those runs before it is adopted.
+
 ## Supply ripple
 
 With REF undriven, the 1 MHz ripple row reads -46.6 to -50.8 dB against -60 dB, which is finding 22 of the design review. The replica cell injects about 130 nA per volt of supply ripple into REF at 1 MHz, and the bias's flipped follower at REF about 40 nA. The main cell injects as much into IN, where the 1 kOhm source turns it into about 0.13 mV. At REF it meets the capacitor's 10 kOhm and becomes about 1.6 mV. About half of the replica's share comes through its follower's gate-drain capacitance from the cascode node, which follows VDDF, and VDDF carries -20 dB of the ripple at 1 MHz. Tying the core's VDDF pin to a clean source in a scratch deck gained only 4.5 dB. The 20 MHz row holds, at -43.0 to -44.8 dB.
