@@ -92,7 +92,7 @@ One attempt was made at both misses in a scratch copy of the tree, which still h
 | XSN, XSP | nfet_01v8_lvt 4/0.15 and pfet_01v8_lvt 2/0.35 with its well on IN | REF shorted to IN while PD is high and until the timer releases; a standard pair is too weak at 0.9 V on 1.62 V |
 | XBP | pfet_01v8 4/0.15 across VDDF's filter during the hold | VDDF lags the supply by about 1.5 us, and its drift moved REF by up to 1 mV after the release |
 
-With REF open at the five corners and three levels (`signoff sim signoff/autoref.toml` on that copy, 2026-12-25): offset 0.006 to 0.37 mV, offset sigma 1.97 to 2.00 mV over 30 samples at tt, start-up 0 to 1.10 us, tone gain 5.47 to 6.48 dB, 1 MHz ripple -64.2 to -61.3 dB, 20 MHz ripple -62.4 to -54.9 dB, 2 MHz IF at most 0.0002 dB and 0.26 degrees, the 20 mV step 53.9 to 74.1 us and the wake 0.78 to 1.71 us, since REF no longer leaves IN in power-down. The imbalance stretch row read 0.205 dB at sf_cold with IN at 0.92 V. The REF-driven rows of signoff/speedbalun.toml were not rerun with it, nor the margins, the crossings or mismatch beyond the offset sigma. It waits for a review of the changed plan and for those runs before it is adopted.
+With REF open at the five corners and three levels (`signoff sim signoff/autoref.toml` on that copy, 2026-12-25): offset 0.006 to 0.37 mV, offset sigma 1.97 to 2.00 mV over 30 samples at tt, start-up 0 to 1.10 us, tone gain 5.47 to 6.48 dB, 1 MHz ripple -64.2 to -61.3 dB, 20 MHz ripple -62.4 to -54.9 dB, 2 MHz IF at most 0.0002 dB and 0.26 degrees, the 20 mV step 53.9 to 74.1 us and the wake 0.78 to 1.71 us, since REF no longer leaves IN in power-down. The imbalance stretch row read 0.205 dB at sf_cold with IN at 0.92 V. With REF driven (`signoff sim signoff/speedbalun.toml` of ac, noise, startup, reference_load, power_down, tone, cmloop, flipped and ripple on that copy), sb_ref's resistor moved the gain by 0.031 to 0.041 dB (limit 0.05, thin at fs_hot) and the noise by 0.039 to 0.059 nV/rtHz, the start-up read 0 to 0.81 us and the power-down current 2.03 uA at fs_hot; the other rows moved by at most 0.1 degrees and 0.04 dB, and the 1 MHz ripple at fs_hot by 0.8 dB to -89.4 dB. The timer releases 1.6 to 2.7 us after the bias comes up, 0.8 us or more before the tone bench's window, and its bypass of VDDF's filter belongs in sb_bias, which owns VDDF. The margins, the crossings, the timer's mismatch and mismatch beyond the offset sigma were not run. It waits for a review of the changed plan and for those runs before it is adopted.
 
 ## Supply ripple
 
