@@ -161,24 +161,28 @@ def offset_histogram(options, out):
     save(plot, out / "offset.png", f"{folder}/tt_sample_{{1..{len(samples)}}}")
 
 
+def traces(runs, name, columns, window, marker, labels, xlabel, legend):
+    """three waveforms of each corner against time in us, one above the other"""
+    plot, panels = new_plot(3)
+    for corner, run in runs.items():
+        data = table(run / name, ("time",) + columns)
+        keep = (data["time"] >= window[0]) & (data["time"] <= window[1])
+        time = 1e6 * data["time"][keep]
+        for number, (axes, column) in enumerate(zip(panels, columns)):
+            axes.plot(time, data[column][keep], color=COLOURS[corner], label=corner if number == 0 else None, linewidth=1)
+    for axes, label in zip(panels, labels):
+        axes.axvline(marker, color="grey", linestyle=":", linewidth=0.8)
+        axes.grid(True, linewidth=0.3)
+        axes.set_ylabel(label, fontsize=8)
+    panels[-1].set_xlabel(xlabel)
+    panels[0].legend(fontsize=6, ncol=5, loc=legend)
+    return plot, panels
+
+
 def startup(options, out):
     folder, runs = corner_runs(options.startup, "startup", options.corners)
-    plot, (bias, cell, common) = new_plot(3)
-    for corner, run in runs.items():
-        data = table(run / "startup.dat", ("time", "bias_current_ua", "cell_current_ua", "output_common_v"))
-        keep = (data["time"] >= 8e-6) & (data["time"] <= 16e-6)
-        time = 1e6 * data["time"][keep]
-        bias.plot(time, data["bias_current_ua"][keep], color=COLOURS[corner], label=corner, linewidth=1)
-        cell.plot(time, data["cell_current_ua"][keep], color=COLOURS[corner], linewidth=1)
-        common.plot(time, data["output_common_v"][keep], color=COLOURS[corner], linewidth=1)
-    for axes in (bias, cell, common):
-        axes.axvline(10, color="grey", linestyle=":", linewidth=0.8)
-        axes.grid(True, linewidth=0.3)
-    bias.set_ylabel("bias (uA)", fontsize=8)
-    cell.set_ylabel("cell (uA)", fontsize=8)
-    common.set_ylabel("output cm (V)", fontsize=8)
-    common.set_xlabel("time (us); the supply ramp ends at 10 us")
-    bias.legend(fontsize=6, ncol=5, loc="lower right")
+    plot, _ = traces(runs, "startup.dat", ("bias_current_ua", "cell_current_ua", "output_common_v"), (8e-6, 16e-6), 10,
+                     ("bias (uA)", "cell (uA)", "output cm (V)"), "time (us); the supply ramp ends at 10 us", "lower right")
     save(plot, out / "startup.png", f"{folder}/{{{','.join(runs)}}}")
 
 
@@ -258,22 +262,10 @@ def snr(options, out):
 
 def wake(options, out):
     folder, runs = corner_runs(options.power_down, "power_down", options.corners)
-    plot, (pin, cell, differential) = new_plot(3)
-    for corner, run in runs.items():
-        data = table(run / "wake.dat", ("time", "pd_v", "cell_current_ua", "differential_mv"))
-        time = 1e6 * data["time"]
-        pin.plot(time, data["pd_v"], color=COLOURS[corner], label=corner, linewidth=1)
-        cell.plot(time, data["cell_current_ua"], color=COLOURS[corner], linewidth=1)
-        differential.plot(time, data["differential_mv"], color=COLOURS[corner], linewidth=1)
-    for axes in (pin, cell, differential):
-        axes.axvline(3, color="grey", linestyle=":", linewidth=0.8)
-        axes.grid(True, linewidth=0.3)
-    differential.set_ylim(-20, 20)
-    pin.set_ylabel("PD (V)", fontsize=8)
-    cell.set_ylabel("cell (uA)", fontsize=8)
-    differential.set_ylabel("OUTP - OUTN (mV)", fontsize=8)
-    differential.set_xlabel("time (us); PD falls at 1 us, the wake row's limit is 2 us after it")
-    pin.legend(fontsize=6, ncol=5, loc="center right")
+    plot, panels = traces(runs, "wake.dat", ("pd_v", "cell_current_ua", "differential_mv"), (-1, 1), 3,
+                          ("PD (V)", "cell (uA)", "OUTP - OUTN (mV)"),
+                          "time (us); PD falls at 1 us, the wake row's limit is 2 us after it", "center right")
+    panels[-1].set_ylim(-20, 20)
     save(plot, out / "wake.png", f"{folder}/{{{','.join(runs)}}}")
 
 
