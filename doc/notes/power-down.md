@@ -68,3 +68,7 @@ PD held high through the ramp and released at 30 us (benches/power_down_held.sp)
 ## Planted fault
 
 A copy with the VCMX pull-down XSV's gate on VSS instead of PD (tests/faults/vcmx_pull_down_gate.patch) fails power_down_current at fs_hot with 51.7 uA against 10 uA, and also the transient's current row (41.6 uA) and entry, which never completes at fs_hot (`signoff sim` of power_down at the five corners on a patched copy). Its wake stays at 0.78 to 1.54 us. 
+
+## Over mismatch
+
+The power_down bench was run over 30 fixed-seed mismatch samples at the two corners where it is tightest, on the design of commit 201854c (`signoff sim signoff/speedbalun.toml power_down --corner fs_hot --samples 30` and the same at sf_cold). At fs_hot the power-down current reads 1.75 to 1.81 uA from the operating point and after 1 ms, the wake 0.71 to 0.87 us and the entry 0.046 to 0.052 us. At sf_cold the wake reads 1.37 to 1.90 us (sigma 0.14 us), so every sample holds the 2 us row, but with only 0.1 us to spare at the worst sample.
