@@ -4,7 +4,7 @@ cmloop: phase margins of the common-mode loop (FB to VCMX), the VB loop (driver 
 .include harness.spice
 VDD VDD 0 {vdd}
 VIN INS 0 {vref}
-XDUT VDD 0 IN REF VCM OUTP OUTN FB VCMX VBD VBR SHUNT GM GM PD speedbalun_open
+XDUT VDD 0 IN REF VCM OUTP OUTN FB VCMX VBD VBR SHUNT GM GM Z Z PD speedbalun_open
 VPDIN PDIN 0 {vdd}
 * middlebrook's double injection: a voltage run, then a current run
 VPCM VCMX FB dc 0 ac 0

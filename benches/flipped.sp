@@ -4,7 +4,7 @@ flipped: phase margin of the main cell's flipped-follower loop, opened between t
 .include harness.spice
 VDD VDD 0 {vdd}
 VIN INS 0 {vref}
-XDUT VDD 0 IN REF VCM OUTP OUTN VCMX VCMX VB VB VCMX GM HM PD speedbalun_open
+XDUT VDD 0 IN REF VCM OUTP OUTN VCMX VCMX VB VB VCMX GM HM Z Z PD speedbalun_open
 VPDIN PDIN 0 {vdd}
 * middlebrook's double injection, as in the cmloop bench
 VPFL GM HM dc 0 ac 0

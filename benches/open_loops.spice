@@ -1,7 +1,8 @@
 * the top level's wiring with the common-mode loop (FB to VCMX), the VB loop (VBD to VBR), the
-* local loop of the VCMX follower (SHUNT to FB) and the main cell's flipped-follower loop (HM to GM) brought out
-.subckt speedbalun_open VDD VSS IN REF VCM OUTP OUTN FB VCMX VBD VBR SHUNT GM HM PD
-xbias VDD VSS REF NB PB NC VBD VBR PO VDDF PD VDDM sb_bias
+* local loop of the VCMX follower (SHUNT to FB), the main cell's flipped-follower loop (HM to GM)
+* and the bias's z loop (ZSHUNT to Z) brought out
+.subckt speedbalun_open VDD VSS IN REF VCM OUTP OUTN FB VCMX VBD VBR SHUNT GM HM Z ZSHUNT PD
+xbias VDD VSS REF NB PB NC VBD VBR PO VDDF PD VDDM Z ZSHUNT sb_bias
 xcore VDD VSS IN REF VBD NB NC PB LP LN GM HM VDDF VDDM sb_core
 xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX FB SHUNT PD sb_load
 xbufp VDD VSS LP OUTP NB PO sb_buf

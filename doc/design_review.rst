@@ -297,3 +297,21 @@ The power-down and auto-reference plan as changed in building was given with the
      - Reports nothing
      - Not mended: PD is a CMOS input that must be driven, as the datasheet says.
      - Datasheet, Modes.
+
+Faults found in the built design
+--------------------------------
+
+These faults were found by running the built circuit, not by a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 45. The Z follower's loop in sb_bias, compensated by about 0.8 pF alone at ZF, crossed at 130 to 176 MHz with 10 to 24 degrees.
+     - Misses a loop margin
+     - About 3.2 pF behind a short res_high_po puts a zero at the crossover (doc/notes/z-loop-compensation.md).
+     - z_loop_phase_margin row (zloop bench) at every corner.

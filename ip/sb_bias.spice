@@ -1,4 +1,4 @@
-.subckt sb_bias VDD VSS REF NB PB NC VB VBR PO VDDF PD VDDM
+.subckt sb_bias VDD VSS REF NB PB NC VB VBR PO VDDF PD VDDM Z ZSHUNT
 
 * beta multiplier for NB, NC, PB, PO and PC; the cell current is set by the vb loop below
 * 20/1 near moderate inversion, 4x wider for the log step
@@ -88,8 +88,13 @@ XZP2 ZE ZM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=10 ad=58 as=58 pd=41
 XZK ZF PC ZE VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XZS2 ZF NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=3 nf=1 ad=3.625 as=3.625 pd=26.16 ps=26.16
 * shunt: takes the follower current and I1 + I2 from Z
-XZH Z ZF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XCZ ZF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* its drain ZSHUNT is a port of its own, so a bench can open the z loop there
+* l=1, not 0.5: 2 dB more gain margin in the z loop, and still saturated at fs_hot
+XZH ZSHUNT ZF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* z loop compensation at ZF, the fold's high-impedance node
+* the series resistor's zero lifts the phase at the 50 to 63 MHz crossover
+XCZ ZC VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XRZ ZF ZC VSS sky130_fd_pr__res_high_po w=2.85 l=4.5
 
 * amplifier: pmos pair on D1 and D2, diode loads, a current-mirror output with VB as its only high-impedance node
 * 9 uA tail: at 20 uA the vb loop crossed at 4 MHz with 30 degrees, against the poles of R1 and R2 with the gates on D1 and D2

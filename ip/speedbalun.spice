@@ -5,7 +5,7 @@
 .include sb_ref.spice
 .subckt speedbalun VDD VSS IN REF VCM OUTP OUTN PD
 
-xbias VDD VSS REF NB PB NC VB VB PO VDDF PD VDDM sb_bias
+xbias VDD VSS REF NB PB NC VB VB PO VDDF PD VDDM Z Z sb_bias
 xcore VDD VSS IN REF VB NB NC PB LP LN GM GM VDDF VDDM sb_core
 xload VDD VSS LP LN OUTP OUTN VCM NB PB VCMX VCMX VCMX PD sb_load
 xbufp VDD VSS LP OUTP NB PO sb_buf

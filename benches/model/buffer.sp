@@ -4,7 +4,7 @@ model block: one sb_buf at the load level with its filter input
 
 VDD VDD 0 {vdd}
 VREF REF 0 {vref}
-XBIAS VDD 0 REF NB PB NC VB VB PO VDDF 0 VDDM sb_bias
+XBIAS VDD 0 REF NB PB NC VB VB PO VDDF 0 VDDM Z Z sb_bias
 VIN INS 0 @LEVEL@ ac 1
 RSOURCE INS IN 1k noisy=0
 XBUF VDD 0 IN OUT NB PO sb_buf

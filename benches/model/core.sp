@@ -6,7 +6,7 @@ VDD VDD 0 {vdd}
 VREF REF 0 {vref}
 VIN INS 0 {vref} ac 1
 RSOURCE INS IN 1k noisy=0
-XBIAS VDD 0 REF NB PB NC VB VB PO VDDF 0 VDDM sb_bias
+XBIAS VDD 0 REF NB PB NC VB VB PO VDDF 0 VDDM Z Z sb_bias
 XCORE VDD 0 IN REF VB NB NC PB LP LN GM GM VDDF VDDM sb_core
 
 * wire estimates of the top level

@@ -5,7 +5,7 @@ model block: sb_load with both buffers and the filter inputs, driven by differen
 VDD VDD 0 {vdd}
 VREF REF 0 {vref}
 VCM VCM 0 {vcm}
-XBIAS VDD 0 REF NB PB NC VB VB PO VDDF 0 VDDM sb_bias
+XBIAS VDD 0 REF NB PB NC VB VB PO VDDF 0 VDDM Z Z sb_bias
 XLOAD VDD 0 LP LN OUTP OUTN VCM NB PB VCMX VCMX VCMX 0 sb_load
 XBUFP VDD 0 LP OUTP NB PO sb_buf
 XBUFN VDD 0 LN OUTN NB PO sb_buf
