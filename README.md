@@ -93,7 +93,7 @@ The project's own rows hold the supply ripple, the gain and the cell current aga
 | buffer_headroom | mV | at least 100 | 202 | 181 | 223 | 155 | 240 |
 | vb_headroom (VDD - VB) | mV | at least 150 | 525 | 207 | 706 | 879 | 171 |
 
-The ripple rows take the differential output per volt of ripple on VDD with IN at DC through its 1 kOhm source and REF driven. The gain_supply and cell_current_supply rows compare 1.62 and 1.98 V at the corner's process and temperature. Over 200 samples (`make mismatch`, on the design before power-down) the gain's three-sigma range was 4.91 to 7.29 dB and the cell current's sigma over mean 2.33 % at sf_cold and 2.08 % at fs_hot. The margins hold over the input's 50 mV peak. Every loop is opened at a port of its own and measured with Middlebrook's double injection.
+The ripple rows take the differential output per volt of ripple on VDD with IN at DC through its 1 kOhm source and REF driven. The gain_supply and cell_current_supply rows compare 1.62 and 1.98 V at the corner's process and temperature. Over 200 samples (`make mismatch`, on the design before power-down) the gain's three-sigma range was 4.91 to 7.29 dB and the cell current's sigma over mean 2.33 % at sf_cold and 2.08 % at fs_hot. The margins hold over the input's 50 mV peak. The common-mode, VB, output-follower and flipped-follower loops and the loop of the bias's Z follower are each opened at a port of their own and measured with Middlebrook's double injection.
 
 Power-down (PD high) holds every bias line at the rail that turns its devices off, cuts the core's PMOS mirrors from VDD by a high-threshold header and pulls VCMX to VSS (doc/notes/power-down.md). Its rows take the supply current from an operating point with PD high and after 1 ms of power-down, the wake from PD falling until the main cell's current is within 10 % and the differential output within 2 mV of settled, and the entry until the supply current stays below 1 % of its running value. With REF driven, sb_ref's resistor moves the gain and the input noise by the two reference_load rows.
 

@@ -12,7 +12,7 @@ The cells' composite current was set by copying the beta multiplier's current in
 | Z | XZF 140/0.7 at REF with the drain shield XZD on VDDF, a folded current from NB, the shunt XZH | a flipped follower at the cells' follower density and drain voltage, so Z stays within 3 mV of the cells' INL while it takes I1 + I2 |
 | amplifier | pfet_01v8 pair 200/2 on D1 and D2, 10 uA tail, mirror output | drives VB until I2 = I1 |
 | XRVM | res_high_po 0.69 x 10, about 5 kOhm | isolates VB from the multiplier's gates at the signal frequency |
-| start-up | a sense composite at a fortieth of a cell at VB and Z, a PB pull-up, XKI | pulls VB up after NB is up, until the sense carries about half its settled current |
+| start-up | a sense composite at a fortieth of a cell at VB and Z, a PB pull-up, XKI | pulls VB up after NB is up, until the sense carries about three quarters of its settled current; its comparator is drawn large, so that it lets go in each of the 120 samples of the startup_release rows (doc/notes/startup-release.md) |
 
 With I2 = I1, I1 R1 equals the composite's gate-to-gate slope times UT ln K, so the unit's transconductance is ln K / R1 in weak inversion. The cells see the same VB and, through Z, the same PMOS gate level, so each carries about twice the unit's current at the unit's density, and gm R_L follows R_L / R1. The loop was reviewed before it was built (doc/design_review.rst, findings 34 to 38).
 
@@ -49,7 +49,7 @@ The startup row takes a 10 us ramp at the nominal corners. Outside CI, on the de
 | 100 us ramp | 0 | 0 |
 | 10 us ramp, 30 mismatch samples | not run | 1.33 to 2.48, 6 above 2 |
 
-Before the bias change the 1 us ramp took 2.16 and 2.29 us. After the start-up releases at about half the settled current, the amplifier slews VB the rest of the way on its 9 uA tail, a PB copy, so a sample whose beta multiplier runs low is slow. A 12 uA tail took the VB loop to 55.0 degrees at ss, -20 C, 1.98 V, low passives, so the tail was not raised. The mismatch case stands in signoff/pending.
+Before the bias change the 1 us ramp took 2.16 and 2.29 us. After the start-up releases, the amplifier slews VB the rest of the way on its 9 uA tail, a PB copy, so a sample whose beta multiplier runs low is slow. A 12 uA tail took the VB loop to 55.0 degrees at ss, -20 C, 1.98 V, low passives, so the tail was not raised. The mismatch case stands in signoff/pending.
 
 ## The drain room at fs_hot
 
