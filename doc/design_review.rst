@@ -315,3 +315,7 @@ These faults were found by running the built circuit, not by a review of the pla
      - Misses a loop margin
      - About 3.2 pF behind a short res_high_po puts a zero at the crossover (doc/notes/z-loop-compensation.md).
      - z_loop_phase_margin row (zloop bench) at every corner.
+   * - 46. The VB start-up's release comparator, of minimum-area devices, let go near three quarters of the settled current, so some samples at ss_cold kept injecting into VB and a few oscillated.
+     - Misses start-up over mismatch
+     - The comparator keeps its ratios and is drawn large: XKU 4/4, XKM 6/2, XKD 4/2 (doc/notes/startup-release.md).
+     - startup_release_gate and startup_release_swing rows, 60 samples at ss_cold and sf_cold.

@@ -45,7 +45,7 @@ Two modes serve a wake-up receiver. PD high turns the converter off to a few nA 
 
 ## Results
 
-Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's.
+Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's. The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation and the next one drew the VB start-up's release comparator large; the other figures were not run again on both together. doc/notes/z-loop-compensation.md and doc/notes/startup-release.md give the rows each change moves, run on each alone; the largest moves were the comparator's, the start-up at sf_cold from 0.75 to 0.97 us and the wake at sf_cold from 1.48 to 1.65 us.
 
 | row | unit | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
@@ -60,6 +60,7 @@ Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff
 | vb_loop_phase_margin | deg | at least 55 | 63.8 | 66.6 | 63.2 | 65.0 | 70.3 |
 | follower_loop_phase_margin | deg | at least 55 | 66.5 | 72.6 | 72.6 | 63.2 | 73.3 |
 | flipped_loop_phase_margin | deg | at least 55 | 60.5 | 60.9 | 63.8 | 60.9 | 61.6 |
+| z_loop_phase_margin | deg | at least 55 | 83.5 | 89.3 | 90.4 | 77.9 | 88.4 |
 | startup | us | at most 2 | 0 | 0 | 0 | 0 | 0.75 |
 | function_tt (burst) | dB | 4.5 to 7.5 | 6.03 | | | | |
 | function (tone) | dB | 4.5 to 7.5 | 6.05 | 5.57 | 6.26 | 6.26 | 5.61 |
@@ -121,7 +122,7 @@ The project needs the `signoff` command of this machine, ngspice 45, Magic, netg
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/speedbalun.toml | models | every row of the specification, the loop margins, the supply ripple and the cell current against the supply, power-down, sb_ref's load with REF driven, on the whole circuit with the drawn core extracted; the model against the transistors; the start-up, load-length and VCMX pull-down faults |
+| signoff/speedbalun.toml | models | every row of the specification, the loop margins, the supply ripple and the cell current against the supply, power-down, the VB start-up's release over 60 samples at ss_cold and sf_cold, sb_ref's load with REF driven, on the whole circuit with the drawn core extracted; the model against the transistors; the start-up, load-length and VCMX pull-down faults |
 | signoff/autoref.toml | models | every row of the specification, the supply ripple and the auto-reference rows with REF left open, at IN's DC level of 0.88, 0.90 and 0.92 V |
 | signoff/autoref_margins.toml | models | the operating-point margins with REF left open at the same three levels, on the schematic |
 | signoff/core.toml | analog | DRC, LVS and extraction of sb_core, its transconductance row, and the layout fault |

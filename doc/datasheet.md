@@ -33,7 +33,7 @@ The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20
 
 ## Figures
 
-Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending).
+Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending). The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation and the next one drew the VB start-up's release comparator large; the other figures were not run again on both together. doc/notes/z-loop-compensation.md and doc/notes/startup-release.md give the rows each change moves, run on each alone; the largest moves were the comparator's, the start-up at sf_cold from 0.75 to 0.97 us and the wake at sf_cold from 1.48 to 1.65 us.
 
 | figure | unit | limit | source | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|---|
@@ -54,6 +54,7 @@ Every figure below holds the specification's limit at every corner unless marked
 | VB loop phase margin | deg | at least 55 | extracted | 63.8 | 66.6 | 63.2 | 65.0 | 70.3 |
 | output follower loop phase margin | deg | at least 55 | extracted | 66.5 | 72.6 | 72.6 | 63.2 | 73.3 |
 | flipped follower loop phase margin | deg | at least 55 | extracted | 60.5 | 60.9 | 63.8 | 60.9 | 61.6 |
+| bias Z follower loop phase margin | deg | at least 55 | extracted | 83.5 | 89.3 | 90.4 | 77.9 | 88.4 |
 | supply ripple to the output, 1 MHz | dB | at most -60 | extracted | -94.7 | -85.6 | -85.1 | -90.6 | -85.6 |
 | supply ripple to the output, 20 MHz | dB | at most -40 | extracted | -64.0 | -59.4 | -58.2 | -55.9 | -58.2 |
 | gain change, 1.62 to 1.98 V | dB | at most 0.25 | extracted | 0.11 | 0.13 | 0.14 | 0.72 (unmet) | 0.23 |
@@ -97,7 +98,7 @@ A part is a mismatch sample at a corner. The table gives the mean and, in parent
 | main cell current | uA | 237 (5.0) | 184 (4.8) | 189 (4.3) | 333 (7.3) | 182 (4.4) |
 | signed output offset | mV | 0.32 (2.57) | | | | |
 
-The gain's mean less and plus three sigma lies within 4.76 to 7.23 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.1 % at tt and 2.4 % at sf_cold (rows cell_current_mismatch). The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0 to 0.94 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`, same design). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The other rows (noise, loop margins, supply current, the modes' rows) were not run over mismatch.
+The gain's mean less and plus three sigma lies within 4.76 to 7.23 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.1 % at tt and 2.4 % at sf_cold (rows cell_current_mismatch). The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0 to 0.94 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`, on the design of commit 201854c, before the VB start-up's release comparator was drawn large). The VB start-up lets go in every one of 60 fixed-seed samples at ss_cold and at sf_cold: its injector's gate K2 ends within 10 % of VDD and the main cell's current swings by less than 1 % peak to peak after a small supply step (rows startup_release_gate and startup_release_swing, bench startup_release; doc/notes/startup-release.md). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The Z follower's loop in sb_bias gave 76.2 to 79.5 degrees over 20 samples at fs_hot in a run outside CI (doc/notes/z-loop-compensation.md). The other rows (noise, the other loop margins, supply current, the modes' rows) were not run over mismatch.
 
 | run | corner | samples | figure |
 |---|---|---|---|

@@ -28,3 +28,7 @@ Attempt 2 is built. On the design with the Z loop's compensation (doc/notes/z-lo
 | VB loop phase margin (deg) | 63.8 | 66.6 | 63.2 | 65.0 | 70.3 |
 
 The whole-circuit figures of both changes together are those of the Figures section of the datasheet.
+
+## Crossings
+
+The startup bench and the startup_release bench without samples were run at the forty crossings of process, -20 and 85 C, 1.62 and 1.98 V and low and high passives, with the drawn core extracted, as temporary corners of a scratch copy of the limits file, on attempt 1 with the Z loop's compensation: start-up 0 to 1.11 us, the longest at sf, -20 C, 1.62 V, high passives; K2 within 0.04 % of VDD and a swing under 0.003 % at every crossing. The built design, attempt 2, was not run at the crossings; that stands in signoff/pending.
