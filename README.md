@@ -45,7 +45,7 @@ Two modes serve a wake-up receiver. PD high turns the converter off to a few nA 
 
 ## Results
 
-Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's. The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation and the next one drew the VB start-up's release comparator large; the other figures were not run again on both together. doc/notes/z-loop-compensation.md and doc/notes/startup-release.md give the rows each change moves, run on each alone; the largest moves were the comparator's, the start-up at sf_cold from 0.75 to 0.97 us and the wake at sf_cold from 1.48 to 1.65 us.
+Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's. The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation and the next one drew the VB start-up's release comparator large; doc/notes/z-loop-compensation.md and doc/notes/startup-release.md give the rows each change moves, run on each alone. The largest moves were at sf_cold, where `signoff sim signoff/speedbalun.toml power_down startup --corner ss_cold,sf_cold` on the design of commit 8aebfba gave a start-up of 0.90 us and a wake of 1.64 us (0.01 and 1.47 us at ss_cold); the other figures were not run again on both changes together.
 
 | row | unit | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|

@@ -33,7 +33,7 @@ The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20
 
 ## Figures
 
-Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending). The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation and the next one drew the VB start-up's release comparator large; the other figures were not run again on both together. doc/notes/z-loop-compensation.md and doc/notes/startup-release.md give the rows each change moves, run on each alone; the largest moves were the comparator's, the start-up at sf_cold from 0.75 to 0.97 us and the wake at sf_cold from 1.48 to 1.65 us.
+Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending). The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation and the next one drew the VB start-up's release comparator large; doc/notes/z-loop-compensation.md and doc/notes/startup-release.md give the rows each change moves, run on each alone. The largest moves were at sf_cold, where `signoff sim signoff/speedbalun.toml power_down startup --corner ss_cold,sf_cold` on the design of commit 8aebfba gave a start-up of 0.90 us and a wake of 1.64 us (0.01 and 1.47 us at ss_cold); the other figures were not run again on both changes together.
 
 | figure | unit | limit | source | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|---|
