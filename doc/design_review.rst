@@ -317,5 +317,5 @@ These faults were found by running the built circuit, not by a review of the pla
      - z_loop_phase_margin row (zloop bench) at every corner.
    * - 46. The VB start-up's release comparator, of minimum-area devices, let go near three quarters of the settled current, so some samples at ss_cold kept injecting into VB and a few oscillated.
      - Misses start-up over mismatch
-     - The comparator keeps its ratios and is drawn large: XKU 4/4, XKM 6/2, XKD 4/2 (doc/notes/startup-release.md).
+     - Not mended: drawn large, it met the rows but left the REF-open operating point dead at ff_cold (doc/notes/startup-release.md).
      - startup_release_gate and startup_release_swing rows, 60 samples at ss_cold and sf_cold.

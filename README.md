@@ -45,7 +45,7 @@ Two modes serve a wake-up receiver. PD high turns the converter off to a few nA 
 
 ## Results
 
-Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's. The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation and the next one drew the VB start-up's release comparator large; doc/notes/z-loop-compensation.md and doc/notes/startup-release.md give the rows each change moves, run on each alone. The largest moves were at sf_cold, where `signoff sim signoff/speedbalun.toml power_down startup --corner ss_cold,sf_cold` on the design of commit 8aebfba gave a start-up of 0.90 us and a wake of 1.64 us (0.01 and 1.47 us at ss_cold); the other figures were not run again on both changes together.
+Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's. The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation; doc/notes/z-loop-compensation.md gives the rows that change moves, run on that design at the five corners: the start-up at sf_cold reads 0.77 us and the wake 0.76 to 1.42 us; the other figures were not run again.
 
 | row | unit | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
@@ -104,11 +104,11 @@ The drawn core (signoff/core.toml) passes DRC in Magic's full rules and the kit'
 
 ![sb_core layout](doc/sb_core.png)
 
-Four planted faults are caught in the same runs: the start-up chain's first gate on the wrong phase of PD fails the startup row, load resistors drawn at twice their length fail the gain row, the VCMX pull-down with its gate on VSS fails the power-down current row, and a flipped-follower gate strapped to NB in the layout script fails LVS. A fifth, the start-up injector XUI with its gate on VSS, is no longer caught, because the wake's PB pull-down starts the multiplier as well; it stays in, listed in signoff/pending. The forty crossings of process, temperature, supply and passives were run once outside CI for the gain, the start-up and every margin, and each of those rows holds at each crossing (doc/notes/crossings.md). What is unmet or not built yet stands in signoff/pending, which CI prints: the gain's and the cell current's change over the supply at fs_hot (doc/notes/bias-centring.md), the THD stretch row, the supply ripple and the phase error over mismatch, the gain's sigma not carried by the cell current (a budget no row judges), the auto-reference rows read after power-up and its 1 MHz ripple, the wake from a fallen REF, the route of VDDM, the imbalance stretch row at sf_cold, the start-up fault that is no longer caught, and a fault of signoff's labels.
+Four planted faults are caught in the same runs: the start-up chain's first gate on the wrong phase of PD fails the startup row, load resistors drawn at twice their length fail the gain row, the VCMX pull-down with its gate on VSS fails the power-down current row, and a flipped-follower gate strapped to NB in the layout script fails LVS. A fifth, the start-up injector XUI with its gate on VSS, is no longer caught, because the wake's PB pull-down starts the multiplier as well; it stays in, listed in signoff/pending. The forty crossings of process, temperature, supply and passives were run once outside CI for the gain, the start-up and every margin, and each of those rows holds at each crossing (doc/notes/crossings.md). What is unmet or not built yet stands in signoff/pending, which CI prints: the gain's and the cell current's change over the supply at fs_hot (doc/notes/bias-centring.md), the THD stretch row, the supply ripple and the phase error over mismatch, the gain's sigma not carried by the cell current (a budget no row judges), the auto-reference rows read after power-up and its 1 MHz ripple, the wake from a fallen REF, the route of VDDM, the imbalance stretch row at sf_cold, the start-up fault that is no longer caught, the VB start-up's release over mismatch at ss_cold, and a fault of signoff's labels.
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml, signoff/margins.toml and signoff/autoref_margins.toml end in SIGNOFF PASS. signoff/speedbalun.toml ends in SIGNOFF OPEN, because its gain_supply and cell_current_supply rows miss at fs_hot and its start-up injector fault is no longer caught, and signoff/autoref.toml ends in SIGNOFF OPEN for the rows read after power-up and the 1 MHz ripple; all stand in signoff/pending with their figures. The other rows left there are the project's own, which no configuration judges, and CI prints them.
+The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml, signoff/margins.toml and signoff/autoref_margins.toml end in SIGNOFF PASS. signoff/speedbalun.toml ends in SIGNOFF OPEN, because its gain_supply and cell_current_supply rows miss at fs_hot, its startup_release rows miss at ss_cold and its start-up injector fault is no longer caught, and signoff/autoref.toml ends in SIGNOFF OPEN for the rows read after power-up and the 1 MHz ripple; all stand in signoff/pending with their figures. The other rows left there are the project's own, which no configuration judges, and CI prints them.
 
 | command | what it does |
 |---|---|

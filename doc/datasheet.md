@@ -33,7 +33,7 @@ The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20
 
 ## Figures
 
-Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending). The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation and the next one drew the VB start-up's release comparator large; doc/notes/z-loop-compensation.md and doc/notes/startup-release.md give the rows each change moves, run on each alone. The largest moves were at sf_cold, where `signoff sim signoff/speedbalun.toml power_down startup --corner ss_cold,sf_cold` on the design of commit 8aebfba gave a start-up of 0.90 us and a wake of 1.64 us (0.01 and 1.47 us at ss_cold); the other figures were not run again on both changes together.
+Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending). The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation; doc/notes/z-loop-compensation.md gives the rows that change moves, run on that design at the five corners: the start-up at sf_cold reads 0.77 us and the wake 0.76 to 1.42 us; the other figures were not run again.
 
 | figure | unit | limit | source | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ A part is a mismatch sample at a corner. The table gives the mean and, in parent
 | main cell current | uA | 237 (5.0) | 184 (4.8) | 189 (4.3) | 333 (7.3) | 182 (4.4) |
 | signed output offset | mV | 0.32 (2.57) | | | | |
 
-The gain's mean less and plus three sigma lies within 4.76 to 7.23 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.1 % at tt and 2.4 % at sf_cold (rows cell_current_mismatch). The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0 to 0.94 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`, on the design of commit 201854c, before the VB start-up's release comparator was drawn large). The VB start-up lets go in every one of 60 fixed-seed samples at ss_cold and at sf_cold: its injector's gate K2 ends within 10 % of VDD and the main cell's current swings by less than 1 % peak to peak after a small supply step (rows startup_release_gate and startup_release_swing, bench startup_release; doc/notes/startup-release.md). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The Z follower's loop in sb_bias gave 76.2 to 79.5 degrees over 20 samples at fs_hot in a run outside CI (doc/notes/z-loop-compensation.md). The other rows (noise, the other loop margins, supply current, the modes' rows) were not run over mismatch.
+The gain's mean less and plus three sigma lies within 4.76 to 7.23 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.1 % at tt and 2.4 % at sf_cold (rows cell_current_mismatch). The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0 to 0.94 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`, on the design of commit 201854c, same start-up). At ss_cold and sf_cold the VB start-up stays partly on in some samples, and some of those oscillate, so their bias does not settle (rows startup_release_gate and startup_release_swing, signoff/pending; doc/notes/startup-release.md). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The Z follower's loop in sb_bias gave 76.2 to 79.5 degrees over 20 samples at fs_hot in a run outside CI (doc/notes/z-loop-compensation.md). The other rows (noise, the other loop margins, supply current, the modes' rows) were not run over mismatch.
 
 | run | corner | samples | figure |
 |---|---|---|---|

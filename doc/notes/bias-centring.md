@@ -12,7 +12,7 @@ The cells' composite current was set by copying the beta multiplier's current in
 | Z | XZF 140/0.7 at REF with the drain shield XZD on VDDF, a folded current from NB, the shunt XZH | a flipped follower at the cells' follower density and drain voltage, so Z stays within 3 mV of the cells' INL while it takes I1 + I2 |
 | amplifier | pfet_01v8 pair 200/2 on D1 and D2, 10 uA tail, mirror output | drives VB until I2 = I1 |
 | XRVM | res_high_po 0.69 x 10, about 5 kOhm | isolates VB from the multiplier's gates at the signal frequency |
-| start-up | a sense composite at a fortieth of a cell at VB and Z, a PB pull-up, XKI | pulls VB up after NB is up, until the sense carries about three quarters of its settled current; its comparator is drawn large, so that it lets go in each of the 120 samples of the startup_release rows (doc/notes/startup-release.md) |
+| start-up | a sense composite at a fortieth of a cell at VB and Z, a PB pull-up, XKI | pulls VB up after NB is up, until the sense carries about three quarters of its settled current; in some samples at ss_cold it does not let go (doc/notes/startup-release.md) |
 
 With I2 = I1, I1 R1 equals the composite's gate-to-gate slope times UT ln K, so the unit's transconductance is ln K / R1 in weak inversion. The cells see the same VB and, through Z, the same PMOS gate level, so each carries about twice the unit's current at the unit's density, and gm R_L follows R_L / R1. The loop was reviewed before it was built (doc/design_review.rst, findings 34 to 38).
 

@@ -17,18 +17,6 @@ The startup_release bench (benches/startup_release.sp) runs 6 us from the operat
 
 Attempt 1 lowers the threshold. The injector then lets go before VB is near its settled level, the VB amplifier slews the rest, and the wake is slower. Attempt 2 keeps the threshold and shrinks the comparator's mismatch instead.
 
-## Fix
+## Not mended
 
-Attempt 2 is built. On the design with the Z loop's compensation (doc/notes/z-loop-compensation.md), `signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold -j 5` gave K2 within 0.0001 % of VDD and a swing under 0.0003 % in all 120 samples. On the design before that compensation, the startup, power_down and cmloop benches at the five corners gave:
-
-| figure | tt | ss_cold | ff_cold | fs_hot | sf_cold |
-|---|---|---|---|---|---|
-| start-up (us) | 0 | 0.03 | 0 | 0 | 0.97 |
-| wake (us) | 1.11 | 1.48 | 1.32 | 0.85 | 1.65 |
-| VB loop phase margin (deg) | 63.8 | 66.6 | 63.2 | 65.0 | 70.3 |
-
-The whole-circuit figures of both changes together are those of the Figures section of the datasheet.
-
-## Crossings
-
-The startup bench and the startup_release bench without samples were run at the forty crossings of process, -20 and 85 C, 1.62 and 1.98 V and low and high passives, with the drawn core extracted, as temporary corners of a scratch copy of the limits file, on attempt 1 with the Z loop's compensation: start-up 0 to 1.11 us, the longest at sf, -20 C, 1.62 V, high passives; K2 within 0.04 % of VDD and a swing under 0.003 % at every crossing. The built design, attempt 2, was not run at the crossings; that stands in signoff/pending.
+Attempt 2 met both rows in all 120 samples (`signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold -j 5`, with the Z loop's compensation) and held the start-up, wake and VB loop margin at the five corners. Together with the Z loop's compensation, though, the REF-open configuration's operating point at ff_cold landed with the main cell at 44 uA, so every row read from it gave no figure there (`.ci/run` on a clean clone of commit 8aebfba); each change alone gave 185 uA (`signoff sim signoff/autoref.toml ac --corner ff_cold --at vref=0.88`). Attempt 2 was taken out, the comparator is as before, and both rows stand in signoff/pending.
