@@ -313,8 +313,8 @@ These faults were found by running the built circuit, not by a review of the pla
      - Covered by
    * - 45. The Z follower's loop in sb_bias, compensated by about 0.8 pF alone at ZF, crossed at 130 to 176 MHz with 10 to 24 degrees.
      - Misses a loop margin
-     - About 3.2 pF behind a short res_high_po puts a zero at the crossover (doc/notes/z-loop-compensation.md).
-     - z_loop_phase_margin row (zloop bench) at every corner.
+     - About 3.2 pF behind a short res_high_po puts a zero at the crossover, and a low-pass at XZF's gate keeps the slower loop's ripple off an undriven REF (doc/notes/z-loop-compensation.md).
+     - z_loop_phase_margin row (zloop bench) at every corner; supply_ripple_20mhz in signoff/autoref.toml.
    * - 46. The VB start-up's release comparator, of minimum-area devices, let go near three quarters of the settled current, so some samples at ss_cold kept injecting into VB and a few oscillated.
      - Misses start-up over mismatch
      - Not mended: drawn large, it met the rows but left the REF-open operating point dead at ff_cold (doc/notes/startup-release.md).

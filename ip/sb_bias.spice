@@ -78,7 +78,10 @@ XCP2 D2 D1 S2 VDD sky130_fd_pr__pfet_01v8_lvt w=1800 l=0.35 nf=90 ad=522 as=522 
 XR2 D2 Z VSS sky130_fd_pr__res_high_po w=2.85 l=10.82
 
 * Z: folded flipped follower at REF, a quarter of the cells' input follower at their density and drain voltage
-XZF ZD REF Z Z sky130_fd_pr__nfet_01v8_lvt w=140 l=0.7 nf=7 ad=40.6 as=40.6 pd=288.1 ps=288.1
+XZF ZD ZG Z Z sky130_fd_pr__nfet_01v8_lvt w=140 l=0.7 nf=7 ad=40.6 as=40.6 pd=288.1 ps=288.1
+* gate low-pass, about 50 kohm and 2 pf: Z's supply ripple would reach an undriven REF through XZF's gate capacitance
+XRZG REF ZG VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XCZG ZG VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XZD ZE VDDF ZD VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=2 ad=14.5 as=14.5 pd=102.3 ps=102.3
 * 1.25 follower currents into ZE through a long pmos mirror from an nb sink at the cells' sink density
 XZS1 ZM NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=62.5 l=3 nf=3 ad=18.12 as=18.12 pd=128.5 ps=128.5

@@ -26,7 +26,7 @@ Two modes serve a wake-up receiver. PD high turns the converter off to a few nA 
 | sb_gm | ip/sb_gm.spice | input follower 560/0.7 with its drain shielded by a cascode from VDDF, and its sink, composite (NMOS 1600/1, PMOS 1200/0.35 with its body at VDD), bottom node B held by a flipped voltage follower whose drain is a port of its own, and its SB and INL brought out so that sb_core names them | inside sb_core |
 | sb_core | ip/sb_core.spice | main and replica sb_gm, the replica's input resistor of about 1 kOhm, degenerated and cascoded NMOS copies, degenerated PMOS mirrors 240/0.35 fed from VDDM | drawn by layout/sb_core.tcl, extracted |
 | sb_load | ip/sb_load.spice | two res_high_po loads of about 0.85 kOhm, a slow common-mode amplifier (about 1 MHz), a super source follower with a snubber driving VCMX, VCMX's power-down pull-down | schematic |
-| sb_bias | ip/sb_bias.spice | PTAT beta multiplier with res_high_po and start-up for NB, PB, PO, NC and PC; VB from a constant-transconductance loop of two composite replicas (a quarter and three quarters of a cell) whose lift resistor is as wide as the loads, with its input reference Z held by a flipped follower at REF, an amplifier and a start-up of its own; VDDF filtered from VDD; the power-down inverter, switches and the mirrors' header | schematic |
+| sb_bias | ip/sb_bias.spice | PTAT beta multiplier with res_high_po and start-up for NB, PB, PO, NC and PC; VB from a constant-transconductance loop of two composite replicas (a quarter and three quarters of a cell) whose lift resistor is as wide as the loads, with its input reference Z held by a flipped follower whose gate takes REF through a low-pass, an amplifier and a start-up of its own; VDDF filtered from VDD; the power-down inverter, switches and the mirrors' header | schematic |
 | sb_buf | ip/sb_buf.spice | nfet_01v8 follower to MID, nfet_01v8_lvt diode from OUT to MID in one p-well, midpoint sink from NB, degenerated output source from PO, two instances | schematic |
 | sb_ref | ip/sb_ref.spice | auto-reference low-pass: res_high_po of about 1.1 MOhm from IN to REF and 16 pF from REF to VSS | schematic |
 | speedbalun | ip/speedbalun.spice | top level, wiring and wire estimates | schematic |

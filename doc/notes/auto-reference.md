@@ -96,7 +96,7 @@ With REF open at the five corners and three levels (`signoff sim signoff/autoref
 
 ## Supply ripple
 
-With REF undriven, the 1 MHz ripple row reads -46.6 to -50.8 dB against -60 dB, which is finding 22 of the design review. The replica cell injects about 130 nA per volt of supply ripple into REF at 1 MHz, and the bias's flipped follower at REF about 40 nA. The main cell injects as much into IN, where the 1 kOhm source turns it into about 0.13 mV. At REF it meets the capacitor's 10 kOhm and becomes about 1.6 mV. About half of the replica's share comes through its follower's gate-drain capacitance from the cascode node, which follows VDDF, and VDDF carries -20 dB of the ripple at 1 MHz. Tying the core's VDDF pin to a clean source in a scratch deck gained only 4.5 dB. The 20 MHz row holds, at -43.0 to -44.8 dB.
+With REF undriven, the 1 MHz ripple row reads -46.6 to -50.8 dB against -60 dB, which is finding 22 of the design review. The replica cell injects about 130 nA per volt of supply ripple into REF at 1 MHz, and the bias's flipped follower at REF about 40 nA. The main cell injects as much into IN, where the 1 kOhm source turns it into about 0.13 mV. At REF it meets the capacitor's 10 kOhm and becomes about 1.6 mV. About half of the replica's share comes through its follower's gate-drain capacitance from the cascode node, which follows VDDF, and VDDF carries -20 dB of the ripple at 1 MHz. Tying the core's VDDF pin to a clean source in a scratch deck gained only 4.5 dB. The 20 MHz row holds, at -43.0 to -44.8 dB. Those figures are from the design before the Z loop's compensation; on the present design, whose bias follower takes REF through a low-pass at its gate (note Z loop compensation, section Supply ripple with REF undriven), the rows read -53.0 to -48.0 dB at 1 MHz and -46.3 to -44.3 dB at 20 MHz.
 
 A fix needs about 14 dB at fs_hot. More capacitance at REF does most of it. A MOS capacitor under the MIM adds about four times the MIM's capacitance in the same area. With the resistor cut to about a quarter, the corner and the step stay where they are, and the driven-REF gain change becomes about 0.03 dB, against 0.05. A quieter gate line for the cascodes of the three followers at REF and IN, filtered apart from VDDF, would give the rest. Neither has been simulated.
 

@@ -69,3 +69,21 @@ The other rows that the bias sets were run at the five corners on the same desig
 | phase error at 20 MHz (deg) | 0.98 | 1.09 | 0.98 | 0.82 | 1.09 |
 
 The gain and cell current over the supply at fs_hot were 0.72 dB and 11.6 % before, and stay in signoff/pending for their own cause (doc/notes/bias-centring.md).
+
+## Supply ripple with REF undriven
+
+The compensation above cost the REF-open configuration its 20 MHz ripple row. `signoff sim signoff/autoref.toml ripple` gave -39.6 to -37.2 dB at the fifteen points (at most -40), where the design before it gave -44.8 to -42.9 dB. The loop now crosses near 55 MHz instead of 150 MHz, so it holds Z less firmly at 20 MHz: a probe at sf_cold with IN at 0.92 V read Z at -15.6 dB and REF at -42.8 dB per volt of ripple, against -26.8 and -48.5 dB before. An undriven REF has only sb_ref's 16 pF to hold it, and XZF's gate capacitance to Z couples Z's ripple into it. With REF driven the rows did not move.
+
+| trial at ZF, or at XZF's gate | phase margin, fs_hot (deg) | 20 MHz ripple, REF open, sf_cold and fs_hot at 0.92 V (dB) |
+|---|---|---|
+| 40 x 40 behind 2.85/4.5 (the fix above) | 77.9 | -37.2, -39.1 |
+| 28 x 28 behind 2.85/6 | 60.1 | -39.9, -41.9 |
+| 25 x 25 behind 2.85/4.5 | 49.3 | -40.6, -42.6 |
+| 20 x 20 behind 2.85/4.5 | 35.4 | -41.9, -43.5 |
+| 40 x 40 with an ideal 5 pF on Z | 51.9 | -36.5, -38.6 |
+| the follower and its fold at twice the width and current, 28 x 28 | 58.5 | -40.1, -41.9 |
+| 40 x 40, XZF's gate behind 50 kOhm with 2 pF to VSS | 76.6 | -45.3, -44.3 |
+
+A faster loop buys the ripple back only with the margin that the row asks for. A low-pass at XZF's gate instead keeps Z's ripple off the REF pin, and the loop and the DC operating point are unchanged, since the resistor carries only gate leakage. XRZG, a res_high_po of 0.35/50, and XCZG, a 32 x 32 um MIM capacitor, form it, with a corner near 1.3 MHz.
+
+On that design `signoff sim signoff/autoref.toml ripple` gives -46.3 to -44.3 dB at 20 MHz and -53.0 to -48.0 dB at 1 MHz at the fifteen points; the 1 MHz row stays unmet for its own cause (note Auto-reference, section Supply ripple). `signoff sim signoff/speedbalun.toml zloop ripple ac` at the five corners gives the Z loop 76.6 to 89.0 degrees and 15.2 to 18.0 dB, the ripple with REF driven -85.1 dB or less at 1 MHz and -55.7 dB or less at 20 MHz, and the phase error 0.82 to 1.09 degrees. `signoff sim signoff/speedbalun.toml noise startup power_down` on the same design gives an input noise of 10.1 to 11.5 nV/rtHz, a start-up of 0 us at four corners and 0.71 us at sf_cold, and a wake of 1.06, 1.56, 1.22, 0.73 and 1.42 us at tt, ss_cold, ff_cold, fs_hot and sf_cold. The wake at ss_cold is 0.15 us longer than without the low-pass, as XZF's gate now lags REF while Z leaves VSS. The wiring, mismatch and crossing runs of the section above were made before the low-pass and were not repeated.
