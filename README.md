@@ -45,7 +45,7 @@ Two modes serve a wake-up receiver. PD high turns the converter off to a few nA 
 
 ## Results
 
-Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's. The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation; doc/notes/z-loop-compensation.md gives the rows that change moves, run on that design at the five corners: the start-up at sf_cold reads 0.77 us and the wake 0.76 to 1.42 us; the other figures were not run again.
+Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's. The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit b94d134, which adds a low-pass at the follower's gate to the loop's compensation of commit 043deaa. doc/notes/z-loop-compensation.md gives the rows that these changes move, run on that design at the five corners: the start-up at sf_cold reads 0.71 us and the wake 0.73 to 1.56 us; the other figures in the tables were not run again.
 
 | row | unit | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff
 | vb_loop_phase_margin | deg | at least 55 | 63.8 | 66.6 | 63.2 | 65.0 | 70.3 |
 | follower_loop_phase_margin | deg | at least 55 | 66.5 | 72.6 | 72.6 | 63.2 | 73.3 |
 | flipped_loop_phase_margin | deg | at least 55 | 60.5 | 60.9 | 63.8 | 60.9 | 61.6 |
-| z_loop_phase_margin | deg | at least 55 | 83.5 | 89.3 | 90.4 | 77.9 | 88.4 |
+| z_loop_phase_margin | deg | at least 55 | 82.0 | 87.7 | 89.0 | 76.6 | 86.9 |
 | startup | us | at most 2 | 0 | 0 | 0 | 0 | 0.75 |
 | function_tt (burst) | dB | 4.5 to 7.5 | 6.03 | | | | |
 | function (tone) | dB | 4.5 to 7.5 | 6.05 | 5.57 | 6.26 | 6.26 | 5.61 |
@@ -108,7 +108,7 @@ Four planted faults are caught in the same runs: the start-up chain's first gate
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml, signoff/margins.toml and signoff/autoref_margins.toml end in SIGNOFF PASS. signoff/speedbalun.toml ends in SIGNOFF OPEN, because its gain_supply and cell_current_supply rows miss at fs_hot, its startup_release rows miss at ss_cold and its start-up injector fault is no longer caught, and signoff/autoref.toml ends in SIGNOFF OPEN for the rows read after power-up and the 1 MHz ripple; all stand in signoff/pending with their figures. The other rows left there are the project's own, which no configuration judges, and CI prints them.
+The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml, signoff/margins.toml and signoff/autoref_margins.toml end in SIGNOFF PASS. signoff/speedbalun.toml ends in SIGNOFF OPEN, because its gain_supply and cell_current_supply rows miss at fs_hot and its start-up injector fault is no longer caught, and signoff/autoref.toml ends in SIGNOFF OPEN for the rows read after power-up and the 1 MHz ripple; all stand in signoff/pending with their figures. The other rows left there are the project's own, which no configuration judges, and CI prints them.
 
 | command | what it does |
 |---|---|

@@ -33,7 +33,7 @@ The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20
 
 ## Figures
 
-Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending). The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit 043deaa. That commit changed the Z loop's compensation; doc/notes/z-loop-compensation.md gives the rows that change moves, run on that design at the five corners: the start-up at sf_cold reads 0.77 us and the wake 0.76 to 1.42 us; the other figures were not run again.
+Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending). The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit b94d134, which adds a low-pass at the follower's gate to the loop's compensation of commit 043deaa. doc/notes/z-loop-compensation.md gives the rows that these changes move, run on that design at the five corners: the start-up at sf_cold reads 0.71 us and the wake 0.73 to 1.56 us; the other figures in the tables were not run again.
 
 | figure | unit | limit | source | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure below holds the specification's limit at every corner unless marked
 | VB loop phase margin | deg | at least 55 | extracted | 63.8 | 66.6 | 63.2 | 65.0 | 70.3 |
 | output follower loop phase margin | deg | at least 55 | extracted | 66.5 | 72.6 | 72.6 | 63.2 | 73.3 |
 | flipped follower loop phase margin | deg | at least 55 | extracted | 60.5 | 60.9 | 63.8 | 60.9 | 61.6 |
-| bias Z follower loop phase margin | deg | at least 55 | extracted | 83.5 | 89.3 | 90.4 | 77.9 | 88.4 |
+| bias Z follower loop phase margin | deg | at least 55 | extracted | 82.0 | 87.7 | 89.0 | 76.6 | 86.9 |
 | supply ripple to the output, 1 MHz | dB | at most -60 | extracted | -94.7 | -85.6 | -85.1 | -90.6 | -85.6 |
 | supply ripple to the output, 20 MHz | dB | at most -40 | extracted | -64.0 | -59.4 | -58.2 | -55.9 | -58.2 |
 | gain change, 1.62 to 1.98 V | dB | at most 0.25 | extracted | 0.11 | 0.13 | 0.14 | 0.72 (unmet) | 0.23 |
@@ -98,7 +98,7 @@ A part is a mismatch sample at a corner. The table gives the mean and, in parent
 | main cell current | uA | 237 (5.0) | 184 (4.8) | 189 (4.3) | 333 (7.3) | 182 (4.4) |
 | signed output offset | mV | 0.32 (2.57) | | | | |
 
-The gain's mean less and plus three sigma lies within 4.76 to 7.23 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.1 % at tt and 2.4 % at sf_cold (rows cell_current_mismatch). The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0 to 0.94 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`, on the design of commit 201854c, same start-up). At ss_cold and sf_cold the VB start-up stays partly on in some samples, and some of those oscillate, so their bias does not settle (rows startup_release_gate and startup_release_swing, signoff/pending; doc/notes/startup-release.md). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The Z follower's loop in sb_bias gave 76.2 to 79.5 degrees over 20 samples at fs_hot in a run outside CI (doc/notes/z-loop-compensation.md). The other rows (noise, the other loop margins, supply current, the modes' rows) were not run over mismatch.
+The gain's mean less and plus three sigma lies within 4.76 to 7.23 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.1 % at tt and 2.4 % at sf_cold (rows cell_current_mismatch). The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0 to 0.94 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`, on the design of commit 201854c, same start-up). Over 60 samples each at ss_cold and sf_cold the VB start-up lets go in every sample and no sample oscillates, but narrowly in two: K2 sits 9.88 and 8.04 % below VDD in samples 36 and 23 at ss_cold, against the 10 % of the startup_release_gate row (`signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold` on the design of commit b94d134). The release comparator's margin is small, and at tt its release lies below a second operating point of the VB and Z loops (signoff/pending, startup_release_margin; doc/notes/startup-release.md). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The Z follower's loop in sb_bias gave 76.2 to 79.5 degrees over 20 samples at fs_hot in a run outside CI, on the design before the low-pass at its gate (doc/notes/z-loop-compensation.md). The other rows (noise, the other loop margins, supply current, the modes' rows) were not run over mismatch.
 
 | run | corner | samples | figure |
 |---|---|---|---|
@@ -150,12 +150,12 @@ sb_ref puts a res_high_po of about 1.1 MOhm from IN to REF and a 16 pF MIM capac
 | gain cost of a 2 MHz IF | dB | at most 0.1 | 0.0002 | 0.0003 | 0.0003 | 0.0002 | 0.0003 |
 | phase cost of a 2 MHz IF | deg | at most 0.5 | 0.26 | 0.22 | 0.21 | 0.34 | 0.22 |
 | low corner of the gain | kHz | | 8.8 | 7.3 | 6.9 | 11.2 | 7.1 |
-| supply ripple to the output, 20 MHz | dB | at most -40 | -44.0 | -43.3 | -43.9 | -44.3 | -42.9 |
-| supply ripple to the output, 1 MHz (unmet) | dB | at most -60 | -48.8 | -49.7 | -50.2 | -46.6 | -50.6 |
+| supply ripple to the output, 20 MHz | dB | at most -40 | -45.1 | -45.9 | -46.0 | -44.3 | -45.3 |
+| supply ripple to the output, 1 MHz (unmet) | dB | at most -60 | -50.6 | -51.9 | -52.3 | -48.0 | -52.9 |
 
-The rows stand in signoff/autoref.toml, which leaves REF open and judges each row of the specification and the ripple rows at IN's DC level of 0.88, 0.90 and 0.92 V, and its margins in signoff/autoref_margins.toml; both were run by `signoff run` on the design of commit 201854c, and the low corner comes from the modes_gain bench of doc/curves/curves.toml. The margins hold at every level (SIGNOFF PASS), the tightest being the VB headroom at sf_cold with IN at 0.92 V and the composite margin at fs_hot with IN at 0.88 V. The rows read from an operating point hold: gain, bandwidth, phase error, noise, the loop margins and the model.
+The rows stand in signoff/autoref.toml, which leaves REF open and judges each row of the specification and the ripple rows at IN's DC level of 0.88, 0.90 and 0.92 V, and its margins in signoff/autoref_margins.toml; both were run by `signoff run` on the design of commit 201854c, except the two ripple rows, which come from `signoff sim signoff/autoref.toml ripple` on the design of commit b94d134 (the worst of the three levels), and the low corner comes from the modes_gain bench of doc/curves/curves.toml. The margins hold at every level (SIGNOFF PASS), the tightest being the VB headroom at sf_cold with IN at 0.92 V and the composite margin at fs_hot with IN at 0.88 V. The rows read from an operating point hold: gain, bandwidth, phase error, noise, the loop margins and the model.
 
-The mode does not yet meet its rows after power-up. As the supply ramps, the followers whose gates sit at REF give up channel charge to the capacitor, REF ends 100 to 126 mV above IN, and the low-pass takes 45 to 70 us to bring it back. Every row read within about 12 us of power-up misses with REF open: start-up 3.9 to 5.7 us, offset and the function rows, and the supply current read 11 us after the ramp. The 1 MHz supply ripple misses too, because the replica cell and the bias follower put about 170 nA per volt of ripple into REF. A wake from a REF that has fallen while power-down lasted, as when the mixer lets IN go, takes 121 to 156 us by the review's estimate. Until these are mended, REF should be driven wherever the converter must work within 100 us of power-up. The misses, their causes and the attempt at a mend are in doc/notes/auto-reference.md and signoff/pending.
+The mode does not yet meet its rows after power-up. As the supply ramps, the followers whose gates sit at REF give up channel charge to the capacitor, REF ends 100 to 126 mV above IN, and the low-pass takes 45 to 70 us to bring it back. Every row read within about 12 us of power-up misses with REF open: start-up 3.9 to 5.7 us, offset and the function rows, and the supply current read 11 us after the ramp. The 1 MHz supply ripple misses too, because the replica cell puts about 130 nA per volt of ripple into REF, and the bias follower a smaller share through the low-pass at its gate. A wake from a REF that has fallen while power-down lasted, as when the mixer lets IN go, takes 121 to 156 us by the review's estimate. Until these are mended, REF should be driven wherever the converter must work within 100 us of power-up. The misses, their causes and the attempt at a mend are in doc/notes/auto-reference.md and signoff/pending.
 
 ## Model
 
