@@ -45,7 +45,7 @@ Two modes serve a wake-up receiver. PD high turns the converter off to a few nA 
 
 ## Results
 
-Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's. The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit b94d134, which adds a low-pass at the follower's gate to the loop's compensation of commit 043deaa. doc/notes/z-loop-compensation.md gives the rows that these changes move, run on that design at the five corners: the start-up at sf_cold reads 0.71 us and the wake 0.73 to 1.56 us; the other figures in the tables were not run again.
+Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25, and tabulated by `python3 doc/results.py` from each configuration's values.csv. In the rows of signoff/speedbalun.toml, sb_core is the drawn core extracted by Magic (capacitance only) and the other blocks are schematic, as each deck's cells.spice shows; signoff's own table labels these rows "schematic" (see signoff/pending). The limits are the specification's. The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit b94d134, which adds a low-pass at the follower's gate to the loop's compensation of commit 043deaa. doc/notes/z-loop-compensation.md gives the rows that these changes move, run on that design at the five corners: the start-up at sf_cold reads 0.71 us and the wake 0.73 to 1.56 us; the other figures in the tables were not run again. The three mismatch rows (offset_sigma, gain_mismatch, cell_current_mismatch) come from `.ci/run` on a clean clone of commit ecc01b5: the gate low-pass's two devices moved the fixed-seed draws of every sample, and the cell current's sigma over mean now misses its 2.5 % (signoff/pending).
 
 | row | unit | limit | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure below was made by `signoff run` on signoff/speedbalun.toml, signoff
 | phase_error | deg | at most 3 | 0.96 | 1.07 | 0.97 | 0.81 | 1.07 |
 | noise | nV/rtHz | at most 15 | 10.9 | 10.5 | 10.2 | 11.5 | 10.5 |
 | offset | mV | at most 3 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| offset_sigma (30 samples) | mV | at most 4 | 2.57 | | | | |
+| offset_sigma (30 samples) | mV | at most 4 | 2.27 | | | | |
 | supply_current | mA | at most 3 | 2.84 | | | | |
 | cm_loop_phase_margin | deg | at least 55 | 95.0 | 94.6 | 96.0 | 93.8 | 95.6 |
 | vb_loop_phase_margin | deg | at least 55 | 63.8 | 66.6 | 63.2 | 65.0 | 70.3 |
@@ -80,8 +80,8 @@ The project's own rows hold the supply ripple, the gain and the cell current aga
 | supply_ripple_20mhz | dB | at most -40 | -64.0 | -59.4 | -58.2 | -55.9 | -58.2 |
 | gain_supply | dB | at most 0.25 | 0.11 | 0.13 | 0.14 | 0.72 (unmet) | 0.23 |
 | cell_current_supply | % | at most 5 | 3.36 | 3.46 | 3.66 | 11.6 (unmet) | 2.45 |
-| gain_mismatch (3sigma of 30 samples) | dB | 4.5 to 7.5 | 5.31 to 6.80 | 4.76 to 6.40 | 5.60 to 7.14 | 5.41 to 7.23 | 4.83 to 6.43 |
-| cell_current_mismatch (sigma/mean of 30 samples) | | at most 0.025 | 0.0212 | | | | 0.0240 |
+| gain_mismatch (3sigma of 30 samples) | dB | 4.5 to 7.5 | 5.21 to 6.98 | 4.64 to 6.59 | 5.49 to 7.33 | 5.35 to 7.38 | 4.72 to 6.60 |
+| cell_current_mismatch (sigma/mean of 30 samples) | | at most 0.025 | 0.0257 (unmet) | | | | 0.0290 (unmet) |
 | power_down_current (operating point) | uA | at most 1 at tt, 10 | 0.0038 | 0.0006 | 0.0018 | 1.77 | 0.0007 |
 | power_down_current_end (after 1 ms) | uA | at most 1 at tt, 10 | 0.0046 | 0.0013 | 0.0026 | 1.77 | 0.0014 |
 | power_down_wake (REF driven) | us | at most 2 | 1.02 | 1.41 | 1.21 | 0.77 | 1.48 |
@@ -108,7 +108,7 @@ Four planted faults are caught in the same runs: the start-up chain's first gate
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml, signoff/margins.toml and signoff/autoref_margins.toml end in SIGNOFF PASS. signoff/speedbalun.toml ends in SIGNOFF OPEN, because its gain_supply and cell_current_supply rows miss at fs_hot and its start-up injector fault is no longer caught, and signoff/autoref.toml ends in SIGNOFF OPEN for the rows read after power-up and the 1 MHz ripple; all stand in signoff/pending with their figures. The other rows left there are the project's own, which no configuration judges, and CI prints them.
+The project needs the `signoff` command of this machine, ngspice 45, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, pytest and matplotlib (installed by `make setup`). signoff is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml, signoff/margins.toml and signoff/autoref_margins.toml end in SIGNOFF PASS. signoff/speedbalun.toml ends in SIGNOFF OPEN, because its gain_supply and cell_current_supply rows miss at fs_hot, its cell_current_mismatch row misses at tt and sf_cold and its start-up injector fault is no longer caught, and signoff/autoref.toml ends in SIGNOFF OPEN for the rows read after power-up and the 1 MHz ripple; all stand in signoff/pending with their figures. The other rows left there are the project's own, which no configuration judges, and CI prints them.
 
 | command | what it does |
 |---|---|

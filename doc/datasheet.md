@@ -33,7 +33,7 @@ The five corners of the specification are tt (1.8 V, 27 C), ss_cold (1.62 V, -20
 
 ## Figures
 
-Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending). The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit b94d134, which adds a low-pass at the follower's gate to the loop's compensation of commit 043deaa. doc/notes/z-loop-compensation.md gives the rows that these changes move, run on that design at the five corners: the start-up at sf_cold reads 0.71 us and the wake 0.73 to 1.56 us; the other figures in the tables were not run again.
+Every figure below holds the specification's limit at every corner unless marked. The source column says what was simulated: extracted is the whole circuit with the drawn core extracted by Magic (capacitance only) and the other blocks as schematic, schematic is the whole circuit from the SPICE netlists, and model is the Python model of the Model section. The figures were made by `signoff run` on signoff/speedbalun.toml, signoff/margins.toml and signoff/core.toml on the design of commit 201854c on 2026-12-25. signoff's own tables label the extracted rows "schematic" (see signoff/pending). The Z follower loop's row comes from `signoff sim signoff/speedbalun.toml zloop` on the design of commit b94d134, which adds a low-pass at the follower's gate to the loop's compensation of commit 043deaa. doc/notes/z-loop-compensation.md gives the rows that these changes move, run on that design at the five corners: the start-up at sf_cold reads 0.71 us and the wake 0.73 to 1.56 us; the other figures in the tables were not run again. The three mismatch rows (offset_sigma, gain_mismatch, cell_current_mismatch) come from `.ci/run` on a clean clone of commit ecc01b5: the gate low-pass's two devices moved the fixed-seed draws of every sample, and the cell current's sigma over mean now misses its 2.5 % (signoff/pending).
 
 | figure | unit | limit | source | tt | ss_cold | ff_cold | fs_hot | sf_cold |
 |---|---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below holds the specification's limit at every corner unless marked
 | phase error at 20 MHz | deg | at most 3 | extracted | 0.96 | 1.07 | 0.97 | 0.81 | 1.07 |
 | input noise at 10 MHz | nV/rtHz | at most 15 | extracted | 10.9 | 10.5 | 10.2 | 11.5 | 10.5 |
 | systematic output offset | mV | at most 3 | extracted | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| output offset sigma, 30 samples | mV | at most 4 | extracted | 2.57 | | | | |
+| output offset sigma, 30 samples | mV | at most 4 | extracted | 2.27 | | | | |
 | supply current | mA | at most 3 | extracted | 2.84 | | | | |
 | common-mode loop phase margin | deg | at least 55 | extracted | 95.0 | 94.6 | 96.0 | 93.8 | 95.6 |
 | start-up after a 10 us ramp | us | at most 2 | extracted | 0 | 0 | 0 | 0 | 0.75 |
@@ -59,8 +59,8 @@ Every figure below holds the specification's limit at every corner unless marked
 | supply ripple to the output, 20 MHz | dB | at most -40 | extracted | -64.0 | -59.4 | -58.2 | -55.9 | -58.2 |
 | gain change, 1.62 to 1.98 V | dB | at most 0.25 | extracted | 0.11 | 0.13 | 0.14 | 0.72 (unmet) | 0.23 |
 | cell current spread, 1.62 to 1.98 V | % | at most 5 | extracted | 3.36 | 3.46 | 3.66 | 11.6 (unmet) | 2.45 |
-| gain, mean less and plus three sigma, 30 samples | dB | 4.5 to 7.5 | extracted | 5.31 to 6.80 | 4.76 to 6.40 | 5.60 to 7.14 | 5.41 to 7.23 | 4.83 to 6.43 |
-| cell current, sigma over mean, 30 samples | | at most 0.025 | extracted | 0.0212 | | | | 0.0240 |
+| gain, mean less and plus three sigma, 30 samples | dB | 4.5 to 7.5 | extracted | 5.21 to 6.98 | 4.64 to 6.59 | 5.49 to 7.33 | 5.35 to 7.38 | 4.72 to 6.60 |
+| cell current, sigma over mean, 30 samples (unmet) | | at most 0.025 | extracted | 0.0257 | | | | 0.0290 |
 | power-down supply current, operating point | uA | at most 1 at tt, 10 | extracted | 0.0038 | 0.0006 | 0.0018 | 1.77 | 0.0007 |
 | power-down supply current after 1 ms | uA | at most 1 at tt, 10 | extracted | 0.0046 | 0.0013 | 0.0026 | 1.77 | 0.0014 |
 | wake from PD falling, REF driven | us | at most 2 | extracted | 1.02 | 1.41 | 1.21 | 0.77 | 1.48 |
@@ -98,7 +98,7 @@ A part is a mismatch sample at a corner. The table gives the mean and, in parent
 | main cell current | uA | 237 (5.0) | 184 (4.8) | 189 (4.3) | 333 (7.3) | 182 (4.4) |
 | signed output offset | mV | 0.32 (2.57) | | | | |
 
-The gain's mean less and plus three sigma lies within 4.76 to 7.23 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.1 % at tt and 2.4 % at sf_cold (rows cell_current_mismatch). The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0 to 0.94 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`, on the design of commit 201854c, same start-up). Over 60 samples each at ss_cold and sf_cold the VB start-up lets go in every sample and no sample oscillates, but narrowly in two: K2 sits 9.88 and 8.04 % below VDD in samples 36 and 23 at ss_cold, against the 10 % of the startup_release_gate row (`signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold` on the design of commit b94d134). The release comparator's margin is small, and at tt its release lies below a second operating point of the VB and Z loops (signoff/pending, startup_release_margin; doc/notes/startup-release.md). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The Z follower's loop in sb_bias gave 76.2 to 79.5 degrees over 20 samples at fs_hot in a run outside CI, on the design before the low-pass at its gate (doc/notes/z-loop-compensation.md). The other rows (noise, the other loop margins, supply current, the modes' rows) were not run over mismatch.
+The gain's mean less and plus three sigma lies within 4.64 to 7.38 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.57 % at tt and 2.90 % at sf_cold, above the row's 2.5 % (rows cell_current_mismatch, `.ci/run` on commit ecc01b5; 2.1 and 2.4 % on the draws before the Z follower's gate low-pass, whose devices carry no DC current). The table below is from commit 201854c, before the draws moved. The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0 to 0.94 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`, on the design of commit 201854c, same start-up). Over 60 samples each at ss_cold and sf_cold the VB start-up lets go in every sample and no sample oscillates, but narrowly in two: K2 sits 9.88 and 8.04 % below VDD in samples 36 and 23 at ss_cold, against the 10 % of the startup_release_gate row (`signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold` on the design of commit b94d134). The release comparator's margin is small, and at tt its release lies below a second operating point of the VB and Z loops (signoff/pending, startup_release_margin; doc/notes/startup-release.md). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The Z follower's loop in sb_bias gave 76.2 to 79.5 degrees over 20 samples at fs_hot in a run outside CI, on the design before the low-pass at its gate (doc/notes/z-loop-compensation.md). The other rows (noise, the other loop margins, supply current, the modes' rows) were not run over mismatch.
 
 | run | corner | samples | figure |
 |---|---|---|---|
