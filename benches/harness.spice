@@ -3,6 +3,9 @@
 * ngspice's .if would serve, but with it the kit's model files no longer read their parameters
 VREF REFD 0 {vref}
 RREF REFD REF {1m + reference_open*1e15} noisy=0
+* the operating point starts REF at IN's level: where gmin and source stepping fail, ngspice's transient op
+* stops before sb_ref's 16 us low-pass settles, and gives REF some 0.2 V low with the cells starved
+.nodeset v(ref)={vref}
 VCM VCM 0 {vcm}
 * noisy=0 so that .noise leaves out the source, as the noise row asks
 RSOURCE INS IN 1k noisy=0

@@ -118,11 +118,12 @@ XAP2 VB AP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=23.2 as=23.2 pd=164.
 * K1 stays up, K2 down, and XKI pulls VB up
 XKN VDD VB KS KS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XKP KM Z KS VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=8.7 as=8.7 pd=62.32 ps=62.32
-XKM KM KM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XKD K1 KM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* XKD sinks two thirds of the sense current against a 1/1 pb copy, so the release falls near three quarters;
-* these small devices mismatch by more than that margin in some samples at ss_cold (signoff/pending)
-XKU K1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* release comparator of unit fingers: XKD sinks 8/3 of the sense current against four 1/1 pb fingers,
+* so the release falls at 63 to 85 % of the settled sense current over the corners
+* drawn large: at 3/1, 2/1 and 1/1 its mismatch exceeded the release's margin at ss_cold
+XKM KM KM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=6 ad=1.74 as=1.74 pd=18.96 ps=18.96
+XKD K1 KM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=16 ad=4.64 as=4.64 pd=50.56 ps=50.56
+XKU K1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=4 ad=1.16 as=1.16 pd=12.64 ps=12.64
 XKU3 VDD VSS KU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
 XKU4 KU3 VSS K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.08 ps=1.08
 XK2 K2 K1 KE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -7,6 +7,9 @@ VDD VDD 0 {vdd}
 * REF driven, or behind 1e15 ohm and then following IN through sb_ref
 VREF REFD 0 {vref}
 RREF REFD REF @REFERENCE@ noisy=0
+* the operating point starts REF at IN's level: where gmin and source stepping fail, ngspice's transient op
+* stops before sb_ref's 16 us low-pass settles, and gives REF some 0.2 V low with the cells starved
+.nodeset v(ref)={vref}
 VCM VCM 0 {vcm}
 VIN INS 0 {vref} ac 1
 * noisy=0 so that .noise leaves out the source, as the noise row asks
