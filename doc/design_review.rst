@@ -317,5 +317,5 @@ These faults were found by running the built circuit, not by a review of the pla
      - z_loop_phase_margin row (zloop bench) at every corner; supply_ripple_20mhz in signoff/autoref.toml.
    * - 46. The VB start-up's release comparator, of minimum-area devices, let go near three quarters of the settled current, so some samples at ss_cold kept injecting into VB and a few oscillated.
      - Misses start-up over mismatch
-     - Not mended: drawn large, it met the rows, but its release fell below a second operating point of the VB and Z loops, which the solver then found (doc/notes/startup-release.md).
+     - Drawn of whole unit fingers at 4 to 16 times the area, same threshold; the benches start REF at IN, where the solver had stopped short with REF open (doc/notes/startup-release.md).
      - startup_release_gate and startup_release_swing rows, 60 samples at ss_cold and sf_cold.

@@ -98,7 +98,7 @@ A part is a mismatch sample at a corner. The table gives the mean and, in parent
 | main cell current | uA | 237 (5.0) | 184 (4.8) | 189 (4.3) | 333 (7.3) | 182 (4.4) |
 | signed output offset | mV | 0.32 (2.57) | | | | |
 
-The gain's mean less and plus three sigma lies within 4.64 to 7.38 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.57 % at tt and 2.90 % at sf_cold, above the row's 2.5 % (rows cell_current_mismatch, `.ci/run` on commit ecc01b5; 2.1 and 2.4 % on the draws before the Z follower's gate low-pass, whose devices carry no DC current). The table below is from commit 201854c, before the draws moved. The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0 to 0.94 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`, on the design of commit 201854c, same start-up). Over 60 samples each at ss_cold and sf_cold the VB start-up lets go in every sample and no sample oscillates, but narrowly in two: K2 sits 9.88 and 8.04 % below VDD in samples 36 and 23 at ss_cold, against the 10 % of the startup_release_gate row (`signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold` on the design of commit b94d134). The release comparator's margin is small, and at tt its release lies below a second operating point of the VB and Z loops (signoff/pending, startup_release_margin; doc/notes/startup-release.md). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The Z follower's loop in sb_bias gave 76.2 to 79.5 degrees over 20 samples at fs_hot in a run outside CI, on the design before the low-pass at its gate (doc/notes/z-loop-compensation.md). The other rows (noise, the other loop margins, supply current, the modes' rows) were not run over mismatch.
+The gain's mean less and plus three sigma lies within 4.64 to 7.38 dB at the five corners (rows gain_mismatch), and the main cell current's sigma over mean is 2.57 % at tt and 2.90 % at sf_cold, above the row's 2.5 % (rows cell_current_mismatch, `.ci/run` on commit ecc01b5; 2.1 and 2.4 % on the draws before the Z follower's gate low-pass, whose devices carry no DC current). The table below is from commit 201854c, before the draws moved. The power-down devices changed the draws of every sample, so these figures differ from the earlier design's by more than the design does. The start-up over 30 samples at sf_cold takes 0.28 to 0.78 us (`signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30` on the design of commit f0b0dad). Over 60 samples each at ss_cold and sf_cold the VB start-up lets go in every sample and no sample oscillates: K2 sits at most 0.0038 % below VDD and the main cell's swing is at most 0.00013 % (`signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold` on the design of commit f0b0dad). Held at its threshold, the release comparator lets go at 66.0 to 89.2 % at ss_cold and 63.5 to 87.4 % at sf_cold of the settled sense current over those samples (doc/notes/startup-release.md). Longer runs, from `make mismatch` outside CI, are below; they were made at commit a0e51eb, before power-down, and were not repeated. The Z follower's loop in sb_bias gave 76.2 to 79.5 degrees over 20 samples at fs_hot in a run outside CI, on the design before the low-pass at its gate (doc/notes/z-loop-compensation.md). The other rows (noise, the other loop margins, supply current, the modes' rows) were not run over mismatch.
 
 | run | corner | samples | figure |
 |---|---|---|---|

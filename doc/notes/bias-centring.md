@@ -12,7 +12,7 @@ The cells' composite current was set by copying the beta multiplier's current in
 | Z | XZF 140/0.7 at REF with the drain shield XZD on VDDF, a folded current from NB, the shunt XZH | a flipped follower at the cells' follower density and drain voltage, so Z stays within 3 mV of the cells' INL while it takes I1 + I2 |
 | amplifier | pfet_01v8 pair 200/2 on D1 and D2, 10 uA tail, mirror output | drives VB until I2 = I1 |
 | XRVM | res_high_po 0.69 x 10, about 5 kOhm | isolates VB from the multiplier's gates at the signal frequency |
-| start-up | a sense composite at a fortieth of a cell at VB and Z, a PB pull-up, XKI | pulls VB up after NB is up, until the sense carries about three quarters of its settled current; in some samples at ss_cold it does not let go (doc/notes/startup-release.md) |
+| start-up | a sense composite at a fortieth of a cell at VB and Z, a PB pull-up, XKI | pulls VB up after NB is up, until the sense carries about three quarters of its settled current; the comparator of whole unit fingers lets go in every sample (doc/notes/startup-release.md) |
 
 With I2 = I1, I1 R1 equals the composite's gate-to-gate slope times UT ln K, so the unit's transconductance is ln K / R1 in weak inversion. The cells see the same VB and, through Z, the same PMOS gate level, so each carries about twice the unit's current at the unit's density, and gm R_L follows R_L / R1. The loop was reviewed before it was built (doc/design_review.rst, findings 34 to 38).
 
@@ -34,7 +34,7 @@ Over the rows' 30 fixed-seed samples the main cell current's sigma over mean is 
 
 **K = 4 starved the unit's drain.** XCP1's drain sits at Z + I1 R1, so its drain voltage is VSG - I1 R1. At fs, 85 C, where VSG is lowest, that left 0.09 V, and the cells ran 4.67 to 5.8 times the unit's current in place of four. K = 2 left the ratio at 4.24 to 4.62 and the supply rise at 0.24 to 0.55 dB. K = 3 was kept.
 
-**The start-up released too early.** A start-up that watched VB - Z tripped at 0.67 V on the extracted core at ss_cold, where the loop needs about 1.05 V, and the cell settled at 42 uA. The start-up now senses a tenth-scale composite. With the first release threshold (a twentieth of the settled current, against a fixed weak pull-up) and a 6 uA tail, the amplifier slewed VB the rest of the way for 2.6 us at ss_cold and 3.2 us at sf_cold, and XKI pulled VB up before Z was held, so the cell overshot to 300 uA. XKI now waits for NB, the pull-up is a PB copy (the sense current over the bias current is 0.31 to 0.36 at every corner, so the threshold tracks), the threshold is about half the settled current, and the tail is 10 uA. At 60 % the comparator held XKI partly on and moved the settled current by up to 15 %.
+**The start-up released too early.** A start-up that watched VB - Z tripped at 0.67 V on the extracted core at ss_cold, where the loop needs about 1.05 V, and the cell settled at 42 uA. The start-up now senses a tenth-scale composite. With the first release threshold (a twentieth of the settled current, against a fixed weak pull-up) and a 6 uA tail, the amplifier slewed VB the rest of the way for 2.6 us at ss_cold and 3.2 us at sf_cold, and XKI pulled VB up before Z was held, so the cell overshot to 300 uA. XKI now waits for NB, the pull-up is a PB copy (the sense current over the bias current is 0.31 to 0.36 at every corner, so the threshold tracks), and the tail went to 10 uA (9 uA now, for the VB loop's margin). At 60 % the comparator held XKI partly on and moved the settled current by up to 15 %. The threshold was meant to be about half the settled current; it came out at 69 to 82 % over the corners, and in some samples at ss_cold the small comparator's mismatch left XKI partly on. The comparator is now drawn of whole unit fingers and lets go at 63.5 to 89.2 % of it over 60 samples each at ss_cold and sf_cold (doc/notes/startup-release.md).
 
 **The phase error rose to 2.6 degrees.** The main cell's S couples part of the signal onto VB through XMN, and the replica's current then cancels part of the two paths' phase difference. The multiplier's 1600 um of NMOS gate held VB still at 20 MHz. A 5 pF MIM capacitor on VB made it worse (4.4 degrees). About 5 kOhm in XRVM between VB and the multiplier's gates brought it to 1.0 to 1.3 degrees, and 0.79 to 1.04 with the multiplier doubled. 10 kOhm took the VB loop to 56.6 degrees at tt, and 30 kOhm to 45.
 

@@ -13,13 +13,13 @@ The startup_release bench (benches/startup_release.sp) runs 6 us from the operat
 | attempt | XKU | XKM | XKD | result |
 |---|---|---|---|---|
 | 1 | 1/1 | 3/1 | 4/1 | release near 41 %; K2 within 7.3 % of VDD in 117 of 120 samples of the bench's first cut, the other 3 read from the solver's half-off operating point, and the wake took 1.93 us at ss_cold and 2.40 us at sf_cold, against 2 |
-| 2 | 4/4 | 6/2 | 4/2 | same ratios, sixteen times the area at XKU and four times at XKM and XKD; both rows met in 120 samples, but with the Z loop's compensation the operating point with REF open held the main cell at 44 uA at ff_cold (`.ci/run` on a clean clone of commit 8aebfba) |
-| 3, first cut | 4/1, one finger | 6/2 | 16/2, two fingers | release at 59 % at ff_cold; the same 44 uA operating point |
-| 3 | 4/1, four fingers | 6/2, six fingers | 16/2, sixteen fingers | release at 63 to 85 %; both rows met in 120 samples and at forty crossings, but the model's operating point with REF open at tt held the main cell at 67.7 uA |
+| 2 | 4/4 | 6/2 | 4/2 | same ratios, sixteen times the area at XKU and four times at XKM and XKD; both rows met in 120 samples, but with REF open the solver returned the main cell at 44 uA at ff_cold (`.ci/run` on a clean clone of commit 8aebfba) |
+| 3, first cut | 4/1, one finger | 6/2 | 16/2, two fingers | release at 59 % at ff_cold; the same 44 uA state with REF open |
+| 3 | 4/1, four fingers | 6/2, six fingers | 16/2, sixteen fingers | release at 63 to 85 %; both rows met in 120 samples and at forty crossings, but with REF open the model's circuit deck at tt returned the main cell at 67.7 uA |
 
 Attempt 1 lowers the threshold. The injector then lets go before VB is near its settled level, the VB amplifier slews the rest, and the wake is slower.
 
-Attempt 2 keeps the ratios and shrinks the comparator's mismatch. Its PB copy, 4 um long against the multiplier's 1 um devices, carries less than four 1/1 copies would, and the release fell to about half of the settled sense current. The VB and Z loops have a second operating point, which a release that low does not exclude. The first cut of attempt 3, whose release sat at 59 %, showed it plainly: at ff_cold with REF open the solver's gmin and source stepping failed, and its transient operating point left Z at 0.15 V, VB at 1.03 V and the main cell at 43.6 uA, with the sense composite at 68 % of its settled current and the injector off (a probe of `signoff sim signoff/autoref.toml ac --corner ff_cold --at vref=0.88`).
+Attempt 2 keeps the ratios and shrinks the comparator's mismatch. Its PB copy, 4 um long against the multiplier's 1 um devices, carries less than four 1/1 copies would, and the release fell to about half of the settled sense current.
 
 Attempt 3 keeps the first design's threshold and takes the area from whole fingers of one unit: XKU is four 1/1 PB fingers, and XKM and XKD are six and sixteen 1/2 fingers, so XKD sinks 8/3 of the sense current against four PB units, where the first design had 2/3 against one. The areas are four times the first design's at XKU and XKM and sixteen times at XKD. The share of the settled sense current at which the release falls, taken as the PB fingers' current over XKD's nominal ratio times the sense current at the operating points of the five corners (REF driven, `signoff sim signoff/speedbalun.toml ac`), is:
 
@@ -28,18 +28,29 @@ Attempt 3 keeps the first design's threshold and takes the area from whole finge
 | first design (%) | 71.2 | 81.7 | 79.3 | 69.0 | 76.9 |
 | attempt 3 (%) | 70.2 | 84.8 | 75.4 | 62.9 | 82.2 |
 
-## Not mended
+## The state returned with REF open
 
-Attempt 3, on the design with the Z follower's gate low-pass (note Z loop compensation), met both rows in all 120 samples and at the forty crossings and held the other rows that the start-up moves. Runs on the schematic of the other blocks and the drawn core extracted, outside CI:
+Attempts 2 and 3 were first taken out because, with REF undriven, the solver returned a state with the main cell starved: 44 uA at ff_cold for attempt 2 and for the first cut of attempt 3, and 67.7 uA at tt with IN at 0.88 V for attempt 3, in the autoref configuration's model bench. Earlier text of this note read it as a second operating point of the VB and Z loops. It is not an operating point. A probe of the model's circuit deck at tt with IN at 0.88 V, on attempt 3, gave REF at 0.663 V against IN at 0.880 V, with 0.2 mV across IN's 1 kOhm source, so about 0.2 uA flowed into sb_ref, where at DC only gate leakage can flow. Z sat at 0.175 V, one follower's gate-source voltage below that REF, and the VB loop followed it. The solver's gmin and source stepping had failed there, and its fallback, a transient from the sources' ramp, stopped before sb_ref's 16 us low-pass had charged REF to IN. The 44 uA states were not probed again; the first cut's came from the same fallback after failed stepping, with Z at 0.15 V, and attempt 2's came from the same REF-open configuration.
 
-- `signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold -j 6`: K2 within 0.0038 % of VDD and the main cell's swing at most 0.00013 % in all 120 samples; sample 28 at ss_cold read 0.0037 %.
-- the startup_release bench at the forty crossings of process, -20 and 85 C, 1.62 and 1.98 V and low and high passives, without mismatch, as temporary corners of a scratch copy of the limits file: K2 within 0.00077 % of VDD and a swing of at most 0.00033 %.
-- `signoff sim signoff/speedbalun.toml cmloop startup power_down`: start-up 0 us at four corners and 0.57 us at sf_cold, wake 0.95 to 1.54 us, VB loop margin 62.8 to 70.1 degrees.
-- `signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30`: 0.29 to 0.76 us.
-- `signoff sim signoff/autoref.toml ac`: all fifteen REF-open operating points alive.
+The comparator's sizes only change whether the stepping converges. With the same deck and `.nodeset v(ref)={vref}`, true gmin stepping converged, with REF at 0.880 V, Z at 0.391 V, VB at 1.257 V and no current through IN's source. The bench harness (benches/harness.spice) and the model's circuit deck (benches/model/circuit.sp) now start every operating point with REF at IN's level. A nodeset only sets the solver's first guess, and where stepping converged before, the solution is the same. The start-up itself is judged by the startup row and the startup_release rows, which start from the supply's ramp or from the operating point with REF driven.
 
-The autoref configuration's model bench, though, which runs its own deck of the whole circuit, gave no figure at tt with IN at 0.88 V (`signoff sim signoff/autoref.toml model reference_step --corner tt,ff_cold`): the solver's stepping failed, and its transient operating point held the main cell at 67.7 uA, Z at 0.18 V and VB at 1.06 V, with the sense composite at about 73 % of its settled current. Attempt 3's release falls at 70.2 % at tt and 62.9 % at fs_hot, so the second operating point is not excluded there. The same bench on the design without attempt 3 gave its figures.
+## Mend
 
-So the release has a narrow window at every corner: above the second operating point's share, about 68 % at ff_cold and 73 % at tt, and below the settled current by more than the comparator's mismatch. The first design's release, 69.0 to 81.7 % over the corners, also lies below the second operating point at tt and fs_hot; the solver finds the right operating point there, and the startup row's supply ramps reach it at every corner, but nothing in the start-up rules the other one out. A start-up that tells the two states apart by Z, which sits near 0.39 V in one and 0.15 to 0.18 V in the other, rather than by the sense current, which differs by only about a quarter, is the next step; it changes the start-up's structure and waits for review. Attempt 3 was taken out, and the comparator is as before.
+Attempt 3 is built, with the nodeset in the benches (commit f0b0dad). Runs on the schematic of the other blocks and the drawn core extracted, outside CI:
 
-On the design of commit b94d134, with the first comparator, `signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold -j 7` meets both rows: K2 at most 9.88 % below VDD (sample 36 at ss_cold) and 8.04 % (sample 23), every other sample within 0.52 %, and the main cell's swing at most 0.00013 %. The gate low-pass's two devices come before the start-up in the netlist, which moves the kit's mismatch draws, so each sample now draws other mismatch for the comparator (sample 28 at ss_cold reads 0.22 %). The comparator's margin is no larger than before, and two of the 60 samples at ss_cold sit within 2 % of the row. The rows stay and are met, so they have no pending entry; the unmended cause stands in signoff/pending as the project's row startup_release_margin.
+- `signoff sim signoff/speedbalun.toml startup_release --corner ss_cold,sf_cold -j 4`: K2 at most 0.0038 % below VDD (sample 28 at sf_cold) and the main cell's swing at most 0.00013 % in all 120 samples, against 10 and 1 %.
+- The release share over the same 120 samples: the comparator held at its threshold by K1 at 0.7 V, with K2 held at VDD so that XKI stays off, from 0.2 us of a transient from the operating point, read at 2 us as XKU's current over XKD's (a scratch deck on each sample's netlist; the first design's sizes put into the same netlists for comparison):
+
+| comparator | corner | share (%) | mean (%) | sigma (%) | largest in sample |
+|---|---|---|---|---|---|
+| first design | ss_cold | 60.2 to 97.9 | 78.0 | 9.7 | 36 |
+| first design | sf_cold | 53.5 to 86.5 | 69.3 | 8.8 | 23 |
+| whole unit fingers | ss_cold | 66.0 to 89.2 | 75.6 | 5.2 | 28 |
+| whole unit fingers | sf_cold | 63.5 to 87.4 | 73.2 | 5.2 | 28 |
+
+- `signoff sim signoff/autoref.toml ac model -j 3`: all fifteen REF-open operating points alive, the main cell at 180.7 to 338.3 uA, and the model bench gave its figures at every point, noise error at most 0.995 %.
+- `signoff sim signoff/speedbalun.toml cmloop startup power_down -j 2`: start-up 0 us at four corners and 0.52 us at sf_cold, wake from power-down 0.75 to 1.54 us, VB loop margin 62.8 to 70.1 degrees, and the common-mode and follower loops 93.8 to 96.0 and 63.2 to 73.3 degrees.
+- `signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30 -j 2`: 0.28 to 0.78 us, against 2.
+- Before it was taken out, attempt 3 was run at the forty crossings of process, -20 and 85 C, 1.62 and 1.98 V and low and high passives, without mismatch, as temporary corners of a scratch copy of the limits file: K2 within 0.00077 % of VDD and a swing of at most 0.00033 %. That run was not repeated on the built comparator, which has the same sizes.
+
+The first design's release spreads over about four tenths of the settled sense current between samples at one corner, and its upper tail reaches the settled current: samples 36 and 23 at ss_cold, whose K2 sat 9.88 and 8.04 % below VDD on the design of commit b94d134, release at 97.9 and 97.4 %. The comparator of whole unit fingers halves the sigma, and its mean lies 4.7 sigmas below the settled current at ss_cold and 5.2 at sf_cold, where the first design's lay 2.3 and 3.5. The sigma fell by less than the area alone would give, so part of the spread lies outside the comparator, in the sense composite and the PB line, which this change does not reach.
