@@ -53,4 +53,6 @@ Attempt 3 is built, with the nodeset in the benches (commit f0b0dad). Runs on th
 - `signoff sim signoff/speedbalun.toml startup --corner sf_cold --samples 30 -j 2`: 0.28 to 0.78 us, against 2.
 - Before it was taken out, attempt 3 was run at the forty crossings of process, -20 and 85 C, 1.62 and 1.98 V and low and high passives, without mismatch, as temporary corners of a scratch copy of the limits file: K2 within 0.00077 % of VDD and a swing of at most 0.00033 %. That run was not repeated on the built comparator, which has the same sizes.
 
+`.ci/run` on a clean clone of commit 9fa6c45 (the whole CI, 2026-12-26) met both startup_release rows with the same figures, and the startup row, the wake and the VB loop's margin as above. With REF driven, the operating points of four ac samples (ff_cold 12, 16 and 21, tt 10) and of bias_supply at tt converged only by ngspice's transient fallback, which signoff notes. Their main cell currents lie within 0.13 uA of the same samples in `signoff run signoff/speedbalun.toml` on commit 0523d51, where only bias_supply at fs_hot fell back, and bias_supply's figures are unchanged.
+
 The first design's release spreads over about four tenths of the settled sense current between samples at one corner, and its upper tail reaches the settled current: samples 36 and 23 at ss_cold, whose K2 sat 9.88 and 8.04 % below VDD on the design of commit b94d134, release at 97.9 and 97.4 %. The comparator of whole unit fingers halves the sigma, and its mean lies 4.7 sigmas below the settled current at ss_cold and 5.2 at sf_cold, where the first design's lay 2.3 and 3.5. The sigma fell by less than the area alone would give, so part of the spread lies outside the comparator, in the sense composite and the PB line, which this change does not reach.
