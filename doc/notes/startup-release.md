@@ -55,4 +55,6 @@ Attempt 3 is built, with the nodeset in the benches (commit f0b0dad). Runs on th
 
 `.ci/run` on a clean clone of commit 9fa6c45 (the whole CI, 2026-12-26) met both startup_release rows with the same figures, and the startup row, the wake and the VB loop's margin as above. With REF driven, the operating points of four ac samples (ff_cold 12, 16 and 21, tt 10) and of bias_supply at tt converged only by ngspice's transient fallback, which signoff notes. Their main cell currents lie within 0.13 uA of the same samples in `signoff run signoff/speedbalun.toml` on commit 0523d51, where only bias_supply at fs_hot fell back, and bias_supply's figures are unchanged.
 
+The startup deck of that run at ss_cold and sf_cold, in a scratch copy that also saves K2, VB and Z, shows the release near the end of the supply's 10 us ramp. K2 falls to VSS in short pulses, three times at ss_cold (8.22, 9.35 and 9.59 us) and four at sf_cold (8.38 to 10.28 us), and VB rises in a step at each; between 9 and 10.5 us the main cell swings between 144 and 190 uA at ss_cold and between 113 and 187 uA at sf_cold, against 183.6 and 182.3 uA settled. The first design's sizes in the same decks gave four and five pulses, 149 to 184 and 113 to 164 uA. After the last pulse K2 stays at VDD, and the startup row reads 0 and 0.52 us from the end of the ramp (0 and 0.71 us with the first design's sizes). Both designs show the pulses; their cause within the ramp was not studied further.
+
 The first design's release spreads over about four tenths of the settled sense current between samples at one corner, and its upper tail reaches the settled current: samples 36 and 23 at ss_cold, whose K2 sat 9.88 and 8.04 % below VDD on the design of commit b94d134, release at 97.9 and 97.4 %. The comparator of whole unit fingers halves the sigma, and its mean lies 4.7 sigmas below the settled current at ss_cold and 5.2 at sf_cold, where the first design's lay 2.3 and 3.5. The sigma fell by less than the area alone would give, so part of the spread lies outside the comparator, in the sense composite and the PB line, which this change does not reach.
